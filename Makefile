@@ -1,0 +1,55 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+SCH := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCH))
+
+.PHONY: all netlist cosim sim test signoff review clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+cosim: $(BUILD)/cosim/ct_cal_cosim.so
+
+# xschem needs a writable home of its own; runs that start together can fail without undo_type memory
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/netlist $(BUILD)/xhome/.xschem
+	HOME=$(abspath $(BUILD)/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $< >$(BUILD)/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "xschem: no subckt in $@"; exit 1; }
+
+# vlnggen names the library after its first argument ending in .v, hence the link,
+# and exits 0 even when verilator fails, hence the test
+$(BUILD)/cosim/ct_cal_cosim.so: rtl/ct_cal_cosim.sv rtl/ct_cal.sv
+	@mkdir -p $(BUILD)/cosim
+	rm -rf $(BUILD)/cosim/ct_cal_cosim_obj_dir $@
+	ln -sf $(abspath rtl/ct_cal_cosim.sv) $(BUILD)/cosim/ct_cal_cosim.v
+	cd $(BUILD)/cosim && ngspice -b vlnggen $(abspath rtl/ct_cal.sv) ct_cal_cosim.v >vlnggen.log 2>&1
+	@test -f $@ || { echo "vlnggen: no $@, see $(BUILD)/cosim/vlnggen.log"; exit 1; }
+
+sim: all
+	signoff sim signoff/cold_tick.toml trim --corner tt
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; done
+
+# design-review runs and the corner crossings, one bench at one corner each; logs are kept in build/review
+REVIEW_RUNS := dr_headroom:slow dr_headroom:tt_low dr_headroom:fast_low \
+  dr_mirror_temp:tt dr_mirror_temp:slow dr_mirror_temp:fast \
+  dr_supply:tt dr_supply:slow dr_supply:fast \
+  dr_comp_delay:tt dr_comp_delay:slow dr_comp_delay:fast dr_comp_delay:fast_low \
+  power:slow power:fast_low power:slow_passives_low power:fast_passives_high
+
+review: all
+	@mkdir -p $(BUILD)/review
+	@status=0; for run in $(REVIEW_RUNS); do bench=$${run%%:*}; corner=$${run##*:}; \
+	  signoff sim review/cold_tick_review.toml $$bench --corner $$corner >$(BUILD)/review/$$bench.$$corner.log 2>&1 || status=1; \
+	  echo "== $$bench $$corner"; grep -v '^Not a sign-off' $(BUILD)/review/$$bench.$$corner.log; done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

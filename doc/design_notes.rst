@@ -1,0 +1,62 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and its fix. Attempts on a target that is still
+missed are listed under it. All runs named here were made on the schematic.
+
+Period error from the step control
+----------------------------------
+
+With ngspice's default tolerances and a 20 ps to 1 ns print step, the whole circuit at tt gave mean periods
+between 32.44 ns and 33.42 ns for the same circuit, a spread of 3%, and one stray crossing (a 27.1 ns group of
+four periods). The cause is the default reltol of 1e-3, which lets the comparator's decision instant move by
+up to a nanosecond from cycle to cycle. With reltol 1e-4 the mean period was 33.273 ns at a 1 ns step and
+33.276 ns at a 0.1 ns step, with a cycle-to-cycle spread of 0.01 ns. Every configuration now sets
+reltol=1e-4, and the benches use a 1 ns step, which runs the whole circuit at about 14 s of CPU for each
+microsecond at tt. The default step of 20 ps had cost 84 s for each microsecond.
+
+Code 0 below 42 MHz at slow
+---------------------------
+
+The first range run at slow gave 41.67 MHz at code 0, against at least 42 MHz. The comparator and latch take
+t_d of 1.48 ns at tt and 1.78 ns at slow (``dr_comp_delay``), against 0.6 ns and 0.8 ns in the frequency
+plan, so 2 t_d is 3.6 ns at slow where the plan had 1.6 ns. C0 was cut from 17.6 um to 16 um square, which
+took code 0 at slow to 47.8 MHz. Code 63 at fast is 21.7 MHz, inside its 24 MHz limit, and the trim code at
+tt moved up to about 24.
+
+Comparator delay above the plan
+-------------------------------
+
+The plan's 2 t_d of at most 1.6 ns at slow is not met. The comparator's first stage crosses over 0.47 ns after
+its input crosses vref (at +34 mV of overdrive), because of its 0.35 um clamp loads, the cross-coupled pair at
+two thirds of the diode size and the copies hung on both sides. Its second stage then swings about 0.9 V into
+roughly 20 fF. Attempts, each run on ``dr_comp_delay`` at tt, slow and fast:
+
+1. Loads and copies at 0.15 um, cross-coupled pair at half the diode: t_d 0.87 ns at tt and 1.09 ns at
+   slow within about 93 uA, but at fast and 125 C the trip stage does not trip up to +16 mV of overdrive.
+2. The trip stage at 0.35 um: it trips at every corner but with -10 to -13 mV of offset at tt and slow, and
+   t_d is 1.2 ns at tt.
+3. A resistor clamp from the second-stage output to the mirror node: 18 ps faster only. Stronger
+   cross-coupling (0.9 of the diode) was slower, and larger latch gates slowed the comparator's output.
+
+The trip stage is set by device ratios that do not track over corners. The next attempt is to compare the
+second-stage output with the mirror node in a matched differential stage. The range rows are met with the
+present comparator, so the first cut keeps it.
+
+Frequency falling at 125 C
+--------------------------
+
+With a PTAT share of 7.5 uA the mirror current was flat within 0.56% from -40 C to 125 C
+(``dr_mirror_temp``), yet the hold bench at tt gave +1.0% at -40 C and -1.9% at 125 C against 27 C, and -3.3%
+at 125 C at fast. The comparator delay grows with temperature and is a tenth of the period. The PTAT output
+of ct_bias was raised from three to four units (about 10 uA), which tilts the charging current by about
++140 ppm/K. The hold run at tt then gave -0.72% to +0.98% against 32 MHz, and the drift from the trimmed
+frequency fell to -1.33% to +0.36%.
+
+Search longer than planned
+--------------------------
+
+The plan budgets 11 us for the trim bench. ct_cal discards the window that is open when the code changes, so
+each step takes two periods of the 1 MHz reference, and the search ends between 13.4 us and 16.3 us after
+reset. The trim bench runs for 18 us. A faster search would need windows that start on either reference
+edge.

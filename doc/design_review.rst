@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and
+the plan alone. A second review of the plan added S1 to S3. Each finding below is a failing case worked through
+by hand; the fix is in the design, and the last column names the run that covers it. Results are from the
+schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - R1
+     - Both poly resistors of the string have a positive first-order coefficient (res_high_po body +514 ppm/K,
+       res_generic_po +892 ppm/K), so 0.45 V/R alone falls 5.8% in frequency from 27 C to 125 C.
+     - breaks hold
+     - A PTAT current from ct_bias is added to the mirror input, and the res_generic_po share of the string
+       sets the net slope.
+     - hold row; ``make review`` (dr_mirror_temp)
+     - RESULT_R1
+   * - R2
+     - A ratioed pfet pair gives no PTAT offset in the kit's pfet model, so the planned offset leaves f falling
+       about 4.8% at 125 C and costs 0.13 to 0.16 V of headroom.
+     - breaks hold
+     - ct_bias is a weak-inversion nfet_01v8 beta multiplier, I_ptat = n Vt ln K / R_p, and the OTA pair is matched.
+     - ``make review`` (dr_mirror_temp); startup row
+     - RESULT_R2
+   * - R3
+     - A binary bank that gives 42 MHz at code 0 (slow) and 24 MHz at code 63 (fast) has a largest step of
+       about 4% at code 0, against the 2.5% step limit.
+     - one binding row unmet
+     - Both range rows are met on transistors. The model's step row stays unmet at the top codes and is
+       carried with its best figure.
+     - range_code0, range_code63, model_steps
+     - RESULT_R3
+   * - R4
+     - A diode-connected pfet_01v8 mirror reference needs 1.0 to 1.29 V at ss, -40 C, which leaves the
+       follower no headroom at 1.62 V.
+     - breaks function at slow
+     - The reference device is not diode-connected. A regulation stage holds its drain and drives the common
+       gate (see S1).
+     - ``make review`` (dr_headroom at slow and tt_low)
+     - RESULT_R4
+   * - R5
+     - A pfet_01v8 input pair at 0.45 V leaves its tail 0.2 V or less at ss, -40 C.
+     - breaks function at slow
+     - Comparator and OTA pairs are pfet_01v8_lvt with wells tied to their sources.
+     - ``make review`` (dr_headroom)
+     - RESULT_R5
+   * - R6
+     - A pfet steering switch needs its source near 1.0 V, so the charging mirror loses its cascode and its
+       output current follows vdd.
+     - breaks hold at 1.62 V
+     - nfet_01v8 steering switches driven make-before-break, and a wide-swing cascode biased from a
+       vdd-referred replica.
+     - ``make review`` (dr_supply); hold row
+     - RESULT_R6
+   * - R7
+     - With en high during a supply ramp and vref still low, both comparators read high, q = qb = 0 releases
+       both nodes, and no clock starts.
+     - breaks function
+     - Set and reset are gated by en, and each node's reset is the complement of its charge enable, so
+       q = qb = 0 resets both nodes.
+     - startup row (enable step, supply ramp with en high, late vref)
+     - RESULT_R7
+   * - R8
+     - A window of whole oscillator periods counts an even number of edges and resolves one period (3.1%).
+     - breaks hold, risks lock
+     - clk_ref is synchronised on both oscillator edges with a counter each (half-period resolution), a tie
+       keeps the searched code, and the hold bench trims by period measurement.
+     - lock row; hold row
+     - RESULT_R8
+   * - R9
+     - A rail-to-rail comparator first stage at 30 uA a side gives 2 t_d near 2.7 ns, so code 0 at slow
+       falls to about 41.3 MHz.
+     - breaks range or power
+     - Low-swing first stage with clamped loads and a second stage biased at its trip point.
+     - ``make review`` (dr_comp_delay at slow); range_code0
+     - RESULT_R9
+   * - R10
+     - The plan's numbers left no margin at code 0 (slow) and put code 0 at fast near 79 MHz, past the logic's
+       timing budget.
+     - degrades margin
+     - C0 and the unit sized from both extreme corners, ct_cal timed at 85 MHz, code reset to 32, saturating
+       counters.
+     - range rows; flow_setup (not built yet)
+     - RESULT_R10
+   * - R11
+     - If en falls during the search, the open window closes short and a wrong bit is dropped, and done then
+       holds that code.
+     - breaks function
+     - en enters ct_cal, and a fall before done restarts the search from bit 5.
+     - logic bench (not built yet)
+     - RESULT_R11
+   * - R12
+     - The benches as first planned came to about 310 us of whole-circuit transient, near the CI budget.
+     - degrades the CI aim
+     - Oscillating benches start from an operating point with the latch set, codes are stepped inside one
+       run, and hold trims by period measurement.
+     - CI run time, recorded in the README
+     - RESULT_R12
+   * - S1
+     - A single nfet common-source stage that senses the mirror's reference drain and drives the common gate
+       inverts twice around the loop, so the loop is positive and latches.
+     - breaks function
+     - The path from the reference drain to the common gate is made non-inverting.
+     - stability row, regulation-loop injection; ``make review`` (dr_headroom)
+     - RESULT_S1
+   * - S2
+     - Range, hold and agreement rows run on the schematic core can pass while layout parasitics push code 0
+       at slow below 42 MHz.
+     - hides a miss
+     - These rows are to use the core netlist extracted in the same CI run, and fail where it is missing. Until
+       the core is drawn they run on the schematic and are recorded as schematic results.
+     - range and hold rows once the core is drawn (pending)
+     - RESULT_S2
+   * - S3
+     - An injection in the OTA loop alone does not see the regulation loop, whose margin can be poor while
+       the row reads about 60 degrees.
+     - hides a miss
+     - The loop bench injects at the OTA output and at the common pfet gate, with all mirror outputs loaded,
+       and prints both margins under the row's figure.
+     - stability row
+     - RESULT_S3

@@ -1,0 +1,24 @@
+.subckt ct_core vdd vss en vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk
+
+* timing nodes
+xtiming_a vss node_a icharge steer_a reset_a ct_timing
+xtiming_b vss node_b icharge steer_b reset_b ct_timing
+xbank_a vss node_a g0 g1 g2 g3 g4 g5 ct_bank
+xbank_b vss node_b g0 g1 g2 g3 g4 g5 ct_bank
+
+* comparators, out high when the node passes vref
+xcomp_a vdd vss node_a vref tail_a set ct_comp
+xcomp_b vdd vss node_b vref tail_b reset ct_comp
+
+* latch, set means node a reached vref
+xlatch vdd vss en set reset steer_a steer_b reset_a reset_b clk ct_latch
+
+* estimated wire load
+cwire_a node_a vss 15f
+cwire_b node_b vss 15f
+cwire_icharge icharge vss 10f
+cwire_set set vss 3f
+cwire_reset reset vss 3f
+cwire_vref vref vss 5f
+
+.ends

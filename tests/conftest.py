@@ -1,0 +1,73 @@
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def run_deck(text, folder, name="deck.sp"):
+    """Run an ngspice deck in batch mode and return its printed figures as name -> list of floats."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    path = folder / name
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        figures.setdefault(match.group(1), []).append(value)
+    return figures, result.stdout + result.stderr
+
+
+def bench_with_dut(bench, replacements, vdd=1.8):
+    """A bench deck with its models and cells left out and each DUT line replaced by a known stand-in.
+
+    A behavioural stand-in has no state for the step control to follow through its edges, so the bench's
+    1 ns step is cut to 0.1 ns here.
+    """
+    lines = []
+    text = (ROOT / "benches" / bench).read_text().replace("$ROOT", str(ROOT))
+    text = re.sub(r"\btran 1n\b", "tran 0.1n", text)
+    for line in text.splitlines():
+        if line.lower().startswith(".include") or line.lower().startswith(".ic v(xdut."):
+            continue
+        words = line.split()
+        if words and words[0] in replacements:
+            lines.append(replacements[words[0]])
+            continue
+        lines.append(line)
+    options = tomllib.loads((ROOT / "signoff" / "cold_tick.toml").read_text())["spice"]["options"]
+    lines.insert(1, f".param vdd={vdd}\n.option {options}")
+    return "\n".join(lines) + "\n"
+
+
+def clock(node, supply, frequency, start="0"):
+    """A behavioural clock on node: zero before start, then a square wave of the given frequency."""
+    phase = f"2*3.14159265*({frequency})*(time-({start}))"
+    return (f"b{node} {node} 0 v = ({supply})*(time < ({start}) ? 0 : "
+            f"0.5 + 0.5*tanh(30*sin({phase})))")
+
+
+def integrating_clock(node, supply, frequency):
+    """A clock from a quadrature oscillator whose frequency may step, so its phase stays continuous."""
+    omega = f"2*3.14159265*({frequency})"
+    return "\n".join([
+        f"bx_{node} 0 x_{node} i = {omega}*v(y_{node})",
+        f"cx_{node} x_{node} 0 1",
+        f"rx_{node} x_{node} 0 1e12",
+        f"by_{node} 0 y_{node} i = -{omega}*v(x_{node})",
+        f"cy_{node} y_{node} 0 1",
+        f"ry_{node} y_{node} 0 1e12",
+        f".ic v(x_{node})=0 v(y_{node})=1",
+        f"b{node} {node} 0 v = ({supply})*(0.5 + 0.5*tanh(30*v(x_{node})))"])

@@ -1,0 +1,104 @@
+import pytest
+
+from conftest import bench_with_dut, clock, integrating_clock, run_deck
+
+CODE = "(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5))/v(vdd)"
+
+
+def falling(code):
+    return 60e6 / (1 + 0.04 * code)
+
+
+def test_range_known_clock(tmp_path):
+    deck = bench_with_dut("range.sp", {"xdut": clock("clk_out", "v(vdd)", f"60e6/(1+0.04*{CODE})")})
+    figures, log = run_deck(deck, tmp_path)
+    assert figures["f_code0_mhz"] == [pytest.approx(60, rel=2e-3)], log
+    assert figures["f_code63_mhz"] == [pytest.approx(falling(63) / 1e6, rel=2e-3)]
+    pairs = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32)]
+    expected = [(falling(a) - falling(b)) / falling(a) * 100 for a, b in pairs]
+    assert figures["carry_step_pct"] == pytest.approx(expected, rel=0.03)
+
+
+def test_range_rising_clock_gives_negative_steps(tmp_path):
+    deck = bench_with_dut("range.sp", {"xdut": clock("clk_out", "v(vdd)", f"40e6*(1+0.005*{CODE})")})
+    figures, log = run_deck(deck, tmp_path)
+    assert len(figures["carry_step_pct"]) == 6, log
+    assert all(step < 0 for step in figures["carry_step_pct"])
+
+
+def test_range_dead_clock_gives_no_figure(tmp_path):
+    deck = bench_with_dut("range.sp", {"xdut": "rdead clk_out 0 1k"})
+    figures, _ = run_deck(deck, tmp_path)
+    assert "f_code0_mhz" not in figures
+    assert "carry_step_pct" not in figures
+
+
+@pytest.mark.parametrize("scale, nearest", [(60e6, 22), (59e6, 21)])
+def test_hold_trims_to_nearest_code(tmp_path, scale, nearest):
+    frequency = f"{scale}/(1+0.04*{CODE})*(1+2e-4*(temper-27))*(1-0.02*(v(vdd)-1.8))"
+    deck = bench_with_dut("hold.sp", {"xdut": clock("clk_out", "v(vdd)", frequency)})
+    figures, log = run_deck(deck, tmp_path)
+    assert f"trim code {nearest}," in log
+    trimmed = scale / (1 + 0.04 * nearest) / 1e6
+    expected_error, expected_drift = [], []
+    for temperature in (-40, 27, 125):
+        for supply in (1.62, 1.8, 1.98):
+            mhz = trimmed * (1 + 2e-4 * (temperature - 27)) * (1 - 0.02 * (supply - 1.8))
+            expected_error.append((mhz / 32 - 1) * 100)
+            expected_drift.append((mhz / trimmed - 1) * 100)
+    assert figures["error_pct"] == pytest.approx(expected_error, abs=0.05)
+    assert figures["drift_pct"] == pytest.approx(expected_drift, abs=0.05)
+
+
+def test_hold_dead_clock_gives_no_figure(tmp_path):
+    deck = bench_with_dut("hold.sp", {"xdut": "rdead clk_out 0 1k"})
+    figures, _ = run_deck(deck, tmp_path)
+    assert "error_pct" not in figures
+
+
+def test_power_known_load(tmp_path):
+    load = "rload vdd 0 3.6k\n" + clock("clk_out", "1.8", "32e6")
+    deck = bench_with_dut("power.sp", {"xdut": load})
+    figures, log = run_deck(deck, tmp_path)
+    assert figures["total_mw"] == [pytest.approx(0.9, rel=0.01)], log
+
+
+def test_power_dead_clock_gives_no_figure(tmp_path):
+    deck = bench_with_dut("power.sp", {"xdut": "rload vdd 0 3.6k"})
+    figures, _ = run_deck(deck, tmp_path)
+    assert "total_mw" not in figures
+
+
+def test_startup_known_delays(tmp_path):
+    period = 1 / 32e6
+    starts = {"xenable": ("clk_enable", "vdd_enable", 0.2e-6 + 0.4e-6),
+              "xramp": ("clk_ramp", "vdd_ramp", 0.2e-6 + 0.9e-6),
+              "xlate": ("clk_late", "vdd_late", 0.5e-6 + 0.6e-6)}
+    replacements = {name: clock(node, "1.8", "32e6", start=f"{start}")
+                    for name, (node, _, start) in starts.items()}
+    figures, log = run_deck(bench_with_dut("startup.sp", replacements), tmp_path)
+    # the second rising edge through 90% of the supply comes a little over one period after the start
+    expected = [0.4 + period * 1e6, 0.9 + period * 1e6, 0.6 + period * 1e6]
+    assert figures["time_us"] == pytest.approx(expected, abs=0.01), log
+
+
+def test_startup_dead_copy_gives_no_figure(tmp_path):
+    replacements = {"xenable": clock("clk_enable", "1.8", "32e6", start="0.6u"),
+                    "xramp": "rdead clk_ramp 0 1k",
+                    "xlate": clock("clk_late", "1.8", "32e6", start="1.1u")}
+    figures, _ = run_deck(bench_with_dut("startup.sp", replacements), tmp_path)
+    assert "time_us" not in figures
+
+
+def test_trim_known_oscillator(tmp_path):
+    """ct_cal in the loop on an oscillator whose frequency against code is known: code 21 is nearest 32 MHz."""
+    oscillator = integrating_clock("clk_out", "1.8", f"59e6/(1+0.0405*{CODE.replace('v(vdd)', '1.8')})")
+    figures, log = run_deck(bench_with_dut("trim.sp", {"xdut": oscillator}), tmp_path)
+    assert "trim code 21," in log, log
+    expected = (59 / (1 + 0.0405 * 21) / 32 - 1) * 100
+    assert figures["error_pct"] == [pytest.approx(expected, abs=0.05)]
+
+
+def test_trim_dead_oscillator_gives_no_figure(tmp_path):
+    figures, _ = run_deck(bench_with_dut("trim.sp", {"xdut": "rdead clk_out 0 1k"}), tmp_path)
+    assert "error_pct" not in figures

@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from conftest import ROOT, run_deck
+
+KIT_STAND_INS = """
+.subckt sky130_fd_pr__nfet_01v8 d g s b l=1 w=1 nf=1
+rchannel d s 1k
+.ends
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b l=1 w=1 nf=1
+rchannel d s 10k
+.ends
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
+cplate c0 c1 2p
+.ends
+.subckt sky130_fd_pr__res_generic_po r0 r1 w=1 l=1 mult=1
+Rsky130_fd_pr__res_generic_po r0 r1 50
+.ends
+.subckt ct_bias vdd vss en tail_ota iptat
+rtail tail_ota vss 1meg
+riptat iptat vss 1meg
+.ends
+"""
+
+
+def two_pole(name, inputs, output, gain1, pole1, gain2, pole2, invert=False):
+    """Two transconductance stages, each into R parallel C, giving gain1*gain2 with poles at pole1, pole2."""
+    first = f"g{name}1 {name}n1 vss {inputs} 1m" if invert else f"g{name}1 vss {name}n1 {inputs} 1m"
+    resistance1 = gain1 / 1e-3
+    resistance2 = gain2 / 1e-3
+    return "\n".join([
+        first,
+        f"r{name}1 {name}n1 vss {resistance1}",
+        f"c{name}1 {name}n1 vss {1 / (2 * np.pi * pole1 * resistance1)}",
+        f"g{name}2 vss {output} {name}n1 vss 1m",
+        f"r{name}2 {output} vss {resistance2}",
+        f"c{name}2 {output} vss {1 / (2 * np.pi * pole2 * resistance2)}"])
+
+
+def stand_ins(ota, mirror, mirror_inverts=True):
+    return KIT_STAND_INS + "\n".join([
+        ".subckt ct_ota vdd vss en inp inn out tail",
+        two_pole("a", "inp inn", "out", *ota),
+        ".ends",
+        ".subckt ct_ref vdd vss en gate top iptat icharge tail_a tail_b",
+        "efollower top vss gate vss 1",
+        "cgate gate vss 10f",
+        "cpg pg vss 10f",
+        "richarge vdd icharge 10k",
+        "rtail_a vdd tail_a 10k",
+        "rtail_b vdd tail_b 10k",
+        two_pole("b", "pg vss", "sfo", *mirror, invert=mirror_inverts),
+        "xr3 sfo pg sky130_fd_pr__res_generic_po w=1 l=1",
+        ".ends"]) + "\n"
+
+
+def expected_margin(gain1, pole1, gain2, pole2):
+    frequency = np.logspace(0, 10, 200001)
+    loop = gain1 * gain2 / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+    unity = np.argmax(np.abs(loop) < 1)
+    return 180 + np.degrees(np.angle(loop[unity]))
+
+
+def loop_deck(ota, mirror, mirror_inverts=True):
+    bench = (ROOT / "benches" / "loop.sp").read_text().splitlines()
+    return "\n".join([bench[0], ".param vdd=1.8", stand_ins(ota, mirror, mirror_inverts)] + bench[1:]) + "\n"
+
+
+def test_known_margins(tmp_path):
+    ota = (100, 1e4, 10, 5e6)
+    mirror = (30, 1e5, 3, 2e7)
+    figures, log = run_deck(loop_deck(ota, mirror), tmp_path)
+    expected = [expected_margin(*ota), expected_margin(*mirror)]
+    assert 30 < expected[0] < 80 and expected[0] != pytest.approx(expected[1], abs=5)
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=1), log
+
+
+def test_margins_in_the_other_order(tmp_path):
+    ota = (30, 1e5, 3, 2e7)
+    mirror = (100, 1e4, 10, 5e6)
+    figures, log = run_deck(loop_deck(ota, mirror), tmp_path)
+    expected = [expected_margin(*ota), expected_margin(*mirror)]
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=1), log
+
+
+def test_positive_mirror_loop_fails(tmp_path):
+    figures, log = run_deck(loop_deck((100, 1e4, 10, 5e6), (30, 1e5, 3, 2e7), mirror_inverts=False), tmp_path)
+    assert figures["phase_margin_deg"][1] == -999, log
+
+
+def test_loop_without_unity_gain_fails(tmp_path):
+    figures, log = run_deck(loop_deck((0.5, 1e4, 1, 5e6), (30, 1e5, 3, 2e7)), tmp_path)
+    assert figures.get("phase_margin_deg", [-999])[0] == -999, log
