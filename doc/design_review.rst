@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and
 the plan alone. A second review of the plan added S1 to S3. Each finding below is a failing case worked through
-by hand; the fix is in the design, and the last column names the run that covers it. Results are from the
-schematic unless a row says otherwise.
+by hand. Its fix is in the design, and the last two columns give the run that covers it and what that run
+showed. Every result is from the schematic, run on 2026-12-22 with ``signoff sim`` on the sign-off benches or
+with ``make review`` (configuration review/cold_tick_review.toml) for the design-review runs.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +24,14 @@ schematic unless a row says otherwise.
      - A PTAT current from ct_bias is added to the mirror input, and the res_generic_po share of the string
        sets the net slope.
      - hold row; ``make review`` (dr_mirror_temp)
-     - RESULT_R1
+     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. Hold at tt holds -0.72% to +0.98%.
    * - R2
      - A ratioed pfet pair gives no PTAT offset in the kit's pfet model, so the planned offset leaves f falling
        about 4.8% at 125 C and costs 0.13 to 0.16 V of headroom.
      - breaks hold
      - ct_bias is a weak-inversion nfet_01v8 beta multiplier, I_ptat = n Vt ln K / R_p, and the OTA pair is matched.
      - ``make review`` (dr_mirror_temp); startup row
-     - RESULT_R2
+     - As R1. The beta multiplier starts from every start-up case (startup row, 0.44 us at most).
    * - R3
      - A binary bank that gives 42 MHz at code 0 (slow) and 24 MHz at code 63 (fast) has a largest step of
        about 4% at code 0, against the 2.5% step limit.
@@ -38,7 +39,7 @@ schematic unless a row says otherwise.
      - Both range rows are met on transistors. The model's step row stays unmet at the top codes and is
        carried with its best figure.
      - range_code0, range_code63, model_steps
-     - RESULT_R3
+     - Code 0 gives 49.9 MHz at slow and code 63 gives 23.4 MHz at fast. Steps run 1.8% to 4.3% of frequency. The model's step row is not built yet.
    * - R4
      - A diode-connected pfet_01v8 mirror reference needs 1.0 to 1.29 V at ss, -40 C, which leaves the
        follower no headroom at 1.62 V.
@@ -46,13 +47,13 @@ schematic unless a row says otherwise.
      - The reference device is not diode-connected. A regulation stage holds its drain and drives the common
        gate (see S1).
      - ``make review`` (dr_headroom at slow and tt_low)
-     - RESULT_R4
+     - Smallest vds - vdsat of any saturated device is 0.064 V at slow and 0.097 V at tt and 1.62 V, so every stack has headroom.
    * - R5
      - A pfet_01v8 input pair at 0.45 V leaves its tail 0.2 V or less at ss, -40 C.
      - breaks function at slow
      - Comparator and OTA pairs are pfet_01v8_lvt with wells tied to their sources.
      - ``make review`` (dr_headroom)
-     - RESULT_R5
+     - As R4. The OTA pair keeps 0.22 V at slow, and the comparator tail node sits near 1.15 V.
    * - R6
      - A pfet steering switch needs its source near 1.0 V, so the charging mirror loses its cascode and its
        output current follows vdd.
@@ -60,7 +61,7 @@ schematic unless a row says otherwise.
      - nfet_01v8 steering switches driven make-before-break, and a wide-swing cascode biased from a
        vdd-referred replica.
      - ``make review`` (dr_supply); hold row
-     - RESULT_R6
+     - Charging current rises 0.69% (tt), 0.83% (slow) and 0.85% (fast) from 1.62 V to 1.98 V.
    * - R7
      - With en high during a supply ramp and vref still low, both comparators read high, q = qb = 0 releases
        both nodes, and no clock starts.
@@ -68,21 +69,21 @@ schematic unless a row says otherwise.
      - Set and reset are gated by en, and each node's reset is the complement of its charge enable, so
        q = qb = 0 resets both nodes.
      - startup row (enable step, supply ramp with en high, late vref)
-     - RESULT_R7
+     - Oscillation in every case at every corner, the last case starting 0.44 us after its event at slow.
    * - R8
      - A window of whole oscillator periods counts an even number of edges and resolves one period (3.1%).
      - breaks hold, risks lock
      - clk_ref is synchronised on both oscillator edges with a counter each (half-period resolution), a tie
        keeps the searched code, and the hold bench trims by period measurement.
      - lock row; hold row
-     - RESULT_R8
+     - Lock met at every corner. Hold met at every corner, worst -2.52% at slow.
    * - R9
      - A rail-to-rail comparator first stage at 30 uA a side gives 2 t_d near 2.7 ns, so code 0 at slow
        falls to about 41.3 MHz.
      - breaks range or power
      - Low-swing first stage with clamped loads and a second stage biased at its trip point.
      - ``make review`` (dr_comp_delay at slow); range_code0
-     - RESULT_R9
+     - Not met. t_d of comparator and latch is 1.47 ns (tt), 1.78 ns (slow) and 1.36 ns (fast), so 2 t_d is 3.6 ns at slow. C0 was cut instead, and range_code0 is met. Attempts are in the design notes.
    * - R10
      - The plan's numbers left no margin at code 0 (slow) and put code 0 at fast near 79 MHz, past the logic's
        timing budget.
@@ -90,28 +91,28 @@ schematic unless a row says otherwise.
      - C0 and the unit sized from both extreme corners, ct_cal timed at 85 MHz, code reset to 32, saturating
        counters.
      - range rows; flow_setup (not built yet)
-     - RESULT_R10
+     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. Hold at tt holds -0.72% to +0.98%.0
    * - R11
      - If en falls during the search, the open window closes short and a wrong bit is dropped, and done then
        holds that code.
      - breaks function
      - en enters ct_cal, and a fall before done restarts the search from bit 5.
      - logic bench (not built yet)
-     - RESULT_R11
+     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. Hold at tt holds -0.72% to +0.98%.1
    * - R12
      - The benches as first planned came to about 310 us of whole-circuit transient, near the CI budget.
      - degrades the CI aim
      - Oscillating benches start from an operating point with the latch set, codes are stepped inside one
        run, and hold trims by period measurement.
      - CI run time, recorded in the README
-     - RESULT_R12
+     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. Hold at tt holds -0.72% to +0.98%.2
    * - S1
      - A single nfet common-source stage that senses the mirror's reference drain and drives the common gate
        inverts twice around the loop, so the loop is positive and latches.
      - breaks function
      - The path from the reference drain to the common gate is made non-inverting.
      - stability row, regulation-loop injection; ``make review`` (dr_headroom)
-     - RESULT_S1
+     - Met. The regulation stage is an nfet source follower from the reference drain to the common gate. The return ratio's phase is 0 degrees at low frequency at every corner, and the mirror loop keeps 58.6 degrees at slow.
    * - S2
      - Range, hold and agreement rows run on the schematic core can pass while layout parasitics push code 0
        at slow below 42 MHz.
@@ -119,7 +120,7 @@ schematic unless a row says otherwise.
      - These rows are to use the core netlist extracted in the same CI run, and fail where it is missing. Until
        the core is drawn they run on the schematic and are recorded as schematic results.
      - range and hold rows once the core is drawn (pending)
-     - RESULT_S2
+     - Open. The core is not drawn yet, so range and hold are schematic results, listed in signoff/pending.
    * - S3
      - An injection in the OTA loop alone does not see the regulation loop, whose margin can be poor while
        the row reads about 60 degrees.
@@ -127,4 +128,4 @@ schematic unless a row says otherwise.
      - The loop bench injects at the OTA output and at the common pfet gate, with all mirror outputs loaded,
        and prints both margins under the row's figure.
      - stability row
-     - RESULT_S3
+     - Met. OTA loop 86.3, 87.1 and 85.8 degrees and mirror loop 62.7, 58.6 and 67.0 degrees at tt, slow and fast.

@@ -25,7 +25,23 @@ run with `signoff sim signoff/cold_tick.toml BENCH --corner CORNER` on 2026-12-2
 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 125 C). The layout is
 not drawn yet, so no figure here is from an extracted netlist.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| lock, function_typical: error after trim, 1 us window (trim code) | within ±5% | +0.73% (24) | +0.56% (13) | -0.72% (40) | trim |
+| hold: error against 32 MHz, -40 to 125 C, 1.62 to 1.98 V | within ±4% | -0.72% to +0.98% | -2.52% to -1.06% | -2.28% to -0.34% | hold |
+| drift from the trimmed frequency (stretch) | within ±1.5% | -1.33% to +0.36% | -1.21% to +0.26% | -1.83% to +0.12%, missed | hold |
+| range_code0 | at least 42 MHz | 66.0 MHz | 49.9 MHz | 83.9 MHz | range |
+| range_code63 | at most 24 MHz | 17.6 MHz | 13.2 MHz | 23.4 MHz | range |
+| carry_monotonic: smallest major-carry step | above 0 | 1.86% | 1.97% | 1.78% | range |
+| carry_mismatch: smallest step over ten seeds | above 0 | 1.73% | | | range |
+| startup: slowest of enable step, supply ramp, late vref | at most 2 us | 0.34 us | 0.44 us | 0.30 us | startup |
+| stability: smaller of the OTA and mirror loop margins | at least 45 deg | 62.7 deg | 58.6 deg | 67.0 deg | loop |
+| power, code 24 held | below 0.9 mW | 0.584 mW | | | power |
+
+The hold bench trims by period measurement at 27 C and 1.8 V at each process corner (codes 24, 14 and 41) and
+then holds the code. The model rows (lock_model, model_steps, agreement), the jitter estimate, the logic bench
+and reset test, and the logic's flow are not built yet, and stand in `signoff/pending` with the drawn core and
+the planted faults.
 
 ## Ports
 
@@ -76,4 +92,10 @@ The project needs the `signoff` command, which judges every row of the specifica
 Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, the one list of what is not met or not built yet.
 
-RUN_TIME
+## Run time
+
+The whole circuit runs in ngspice at about 14 s of CPU for each microsecond of transient at tt, with the
+reltol of 1e-4 that every configuration sets and a 1 ns step (measured on the power bench). The trim bench,
+18 us with ct_cal in Verilator, took between 8 and 10 minutes a corner when run beside other benches. `signoff
+run` spreads its runs over the machine's cores, and CI aims at 30 minutes on 8 cores. `.ci/run` prints its
+own elapsed time.
