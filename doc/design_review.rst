@@ -24,7 +24,7 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
      - A PTAT current from ct_bias is added to the mirror input, and the res_generic_po share of the string
        sets the net slope.
      - hold row; ``make review`` (dr_mirror_temp)
-     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. Hold at tt holds -0.72% to +0.98%.
+     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. The hold row at tt gives -0.48% to +1.34%.
    * - R2
      - A ratioed pfet pair gives no PTAT offset in the kit's pfet model, so the planned offset leaves f falling
        about 4.8% at 125 C and costs 0.13 to 0.16 V of headroom.
@@ -39,7 +39,7 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
      - Both range rows are met on transistors. The model's step row stays unmet at the top codes and is
        carried with its best figure.
      - range_code0, range_code63, model_steps
-     - Code 0 gives 49.9 MHz at slow and code 63 gives 23.4 MHz at fast. Steps run 1.8% to 4.3% of frequency. The model's step row is not built yet.
+     - Code 0 gives 50.6 MHz at slow and code 63 gives 23.4 MHz at fast. Steps run 1.8% to 4.3% of frequency. The model's step row is not built yet.
    * - R4
      - A diode-connected pfet_01v8 mirror reference needs 1.0 to 1.29 V at ss, -40 C, which leaves the
        follower no headroom at 1.62 V.
@@ -76,7 +76,7 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
      - clk_ref is synchronised on both oscillator edges with a counter each (half-period resolution), a tie
        keeps the searched code, and the hold bench trims by period measurement.
      - lock row; hold row
-     - Lock met at every corner. Hold met at every corner, worst -2.52% at slow.
+     - Lock met at every corner (+0.75%, +0.56% and -0.72%). Hold met at every corner, worst -2.28% at fast.
    * - R9
      - A rail-to-rail comparator first stage at 30 uA a side gives 2 t_d near 2.7 ns, so code 0 at slow
        falls to about 41.3 MHz.
@@ -91,21 +91,21 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
      - C0 and the unit sized from both extreme corners, ct_cal timed at 85 MHz, code reset to 32, saturating
        counters.
      - range rows; flow_setup (not built yet)
-     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. Hold at tt holds -0.72% to +0.98%.0
+     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. The hold row at tt gives -0.48% to +1.34%.0
    * - R11
      - If en falls during the search, the open window closes short and a wrong bit is dropped, and done then
        holds that code.
      - breaks function
      - en enters ct_cal, and a fall before done restarts the search from bit 5.
      - logic bench (not built yet)
-     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. Hold at tt holds -0.72% to +0.98%.1
+     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. The hold row at tt gives -0.48% to +1.34%.1
    * - R12
      - The benches as first planned came to about 310 us of whole-circuit transient, near the CI budget.
      - degrades the CI aim
      - Oscillating benches start from an operating point with the latch set, codes are stepped inside one
        run, and hold trims by period measurement.
      - CI run time, recorded in the README
-     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. Hold at tt holds -0.72% to +0.98%.2
+     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. The hold row at tt gives -0.48% to +1.34%.2
    * - S1
      - A single nfet common-source stage that senses the mirror's reference drain and drives the common gate
        inverts twice around the loop, so the loop is positive and latches.

@@ -21,25 +21,28 @@ slow reference clock, and then holds the code.
 ## Results
 
 All figures below come from the schematic (leaf cells from xschem, with junction areas and estimated wire loads),
-run with `signoff sim signoff/cold_tick.toml BENCH --corner CORNER` on 2026-12-22. The corners are tt (1.8 V,
+run with `signoff sim signoff/cold_tick.toml BENCH --corner CORNER` on 2026-12-22 (the hold row with
+`make hold`), and were judged again in the final CI run. The corners are tt (1.8 V,
 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 125 C). The layout is
 not drawn yet, so no figure here is from an extracted netlist.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| lock, function_typical: error after trim, 1 us window (trim code) | within ±5% | +0.73% (24) | +0.56% (13) | -0.72% (40) | trim |
-| hold: error against 32 MHz, -40 to 125 C, 1.62 to 1.98 V | within ±4% | -0.72% to +0.98% | -2.52% to -1.06% | -2.28% to -0.34% | hold |
-| drift from the trimmed frequency (stretch) | within ±1.5% | -1.33% to +0.36% | -1.21% to +0.26% | -1.83% to +0.12%, missed | hold |
-| range_code0 | at least 42 MHz | 66.0 MHz | 49.9 MHz | 83.9 MHz | range |
+| lock, function_typical: error after trim, 1 us window (trim code) | within ±5% | +0.75% (24) | +0.56% (13) | -0.72% (40) | trim |
+| hold: error against 32 MHz, -40 to 125 C, 1.62 to 1.98 V | within ±4% | -0.48% to +1.34% | -2.13% to -0.46% | -2.28% to -0.22% | hold |
+| drift from the trimmed frequency (stretch) | within ±1.5% | -1.46% to +0.34% | -1.44% to +0.25% | -1.94% to +0.12%, missed | hold |
+| range_code0 | at least 42 MHz | 66.0 MHz | 50.6 MHz | 84.5 MHz | range |
 | range_code63 | at most 24 MHz | 17.6 MHz | 13.2 MHz | 23.4 MHz | range |
-| carry_monotonic: smallest major-carry step | above 0 | 1.86% | 1.97% | 1.78% | range |
+| carry_monotonic: smallest major-carry step | above 0 | 1.86% | 1.89% | 1.78% | range |
 | carry_mismatch: smallest step over ten seeds | above 0 | 1.73% | | | range |
 | startup: slowest of enable step, supply ramp, late vref | at most 2 us | 0.34 us | 0.44 us | 0.30 us | startup |
 | stability: smaller of the OTA and mirror loop margins | at least 45 deg | 62.7 deg | 58.6 deg | 67.0 deg | loop |
 | power, code 24 held | below 0.9 mW | 0.584 mW | | | power |
 
 The hold bench trims by period measurement at 27 C and 1.8 V at each process corner (codes 24, 14 and 41) and
-then holds the code. The model rows (lock_model, model_steps, agreement), the jitter estimate, the logic bench
+then holds the code. `signoff run` refuses this deck because it sets its own supplies instead of the corner's
+`{vdd}`, so the hold row stands open there with a `tool:` reason, and `make hold` judges it at each corner in
+CI. The model rows (lock_model, model_steps, agreement), the jitter estimate, the logic bench
 and reset test, and the logic's flow are not built yet, and stand in `signoff/pending` with the drawn core and
 the planted faults.
 
@@ -81,10 +84,11 @@ sky130A kit under `$PDK_ROOT`. Python needs numpy, scipy and pytest (`requiremen
 | `make test` | the project's test command: builds everything and runs the pytest tests |
 | `make sim` | the trim bench at tt |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
+| `make hold` | the hold row at tt, slow and fast through `signoff sim` (see Results) |
 | `make review` | the design-review runs and corner crossings, logs in build/review |
 
 `.ci/run` installs what it needs, runs `make test`, runs `signoff run` whole on each configuration in
-signoff/ and prints `signoff/pending`.
+signoff/, runs `make hold` and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -97,5 +101,6 @@ Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 The whole circuit runs in ngspice at about 14 s of CPU for each microsecond of transient at tt, with the
 reltol of 1e-4 that every configuration sets and a 1 ns step (measured on the power bench). The trim bench,
 18 us with ct_cal in Verilator, took between 8 and 10 minutes a corner when run beside other benches. `signoff
-run` spreads its runs over the machine's cores, and CI aims at 30 minutes on 8 cores. `.ci/run` prints its
-own elapsed time.
+run` spreads its runs over the machine's cores. A whole `.ci/run` in a fresh clone took 768 s on 8 cores
+before the hold stand-in was added, which adds one run of the hold bench (about 5 minutes, the three corners
+side by side). CI aims at 30 minutes, and `.ci/run` prints its own elapsed time.
