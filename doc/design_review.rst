@@ -47,7 +47,7 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
      - The reference device is not diode-connected. A regulation stage holds its drain and drives the common
        gate (see S1).
      - ``make review`` (dr_headroom at slow and tt_low)
-     - Smallest vds - vdsat of any saturated device is 0.064 V at slow and 0.097 V at tt and 1.62 V, so every stack has headroom.
+     - Smallest vds - vdsat of any saturated device is 0.064 V at slow, 0.097 V at tt and 1.62 V and 0.027 V at ff, 125 C and 1.62 V, so every stack has headroom. The headroom deck's own arithmetic has no known-answer test, because its figures are device quantities that a stand-in cannot give.
    * - R5
      - A pfet_01v8 input pair at 0.45 V leaves its tail 0.2 V or less at ss, -40 C.
      - breaks function at slow
@@ -129,3 +129,33 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
        and prints both margins under the row's figure.
      - stability row
      - Met. OTA loop 86.3, 87.1 and 85.8 degrees and mirror loop 62.7, 58.6 and 67.0 degrees at tt, slow and fast.
+
+Corner crossings
+----------------
+
+Each block's shortest run was made once outside CI at the crossings that the ranges allow, with
+``make review``. The whole circuit (power bench, code 24 held) oscillated at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - run
+     - result
+   * - ss, -40 C, 1.62 V, passives high
+     - power; dr_headroom; dr_comp_delay
+     - 0.409 mW; smallest headroom 0.064 V; t_d 1.78 ns
+   * - tt, 27 C, 1.62 V
+     - dr_headroom
+     - smallest headroom 0.097 V
+   * - ff, 125 C, 1.62 V, passives low
+     - power; dr_headroom; dr_comp_delay
+     - 0.661 mW; smallest headroom 0.027 V; t_d 1.36 ns
+   * - ss, -40 C, 1.62 V, passives low
+     - power
+     - 0.544 mW
+   * - ff, 125 C, 1.98 V, passives high
+     - power
+     - 0.647 mW
+
+No block stopped working at a crossing, so no case was added as a row.

@@ -9,6 +9,29 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
+# resistors and capacitors named as the kit's devices, for decks run without the kit
+KIT_STAND_INS = """
+.subckt sky130_fd_pr__nfet_01v8 d g s b l=1 w=1 nf=1
+rchannel d s 1k
+.ends
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b l=1 w=1 nf=1
+rchannel d s 10k
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0
+rchannel d s 10k
+.ends
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
+cplate c0 c1 2p
+.ends
+.subckt sky130_fd_pr__res_generic_po r0 r1 w=1 l=1 mult=1
+Rsky130_fd_pr__res_generic_po r0 r1 50
+.ends
+.subckt ct_bias vdd vss en tail_ota iptat
+rtail tail_ota vss 1meg
+riptat iptat vss 1meg
+.ends
+"""
+
 
 def run_deck(text, folder, name="deck.sp"):
     """Run an ngspice deck in batch mode and return its printed figures as name -> list of floats."""

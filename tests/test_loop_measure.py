@@ -1,26 +1,8 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_deck
+from conftest import KIT_STAND_INS, ROOT, run_deck
 
-KIT_STAND_INS = """
-.subckt sky130_fd_pr__nfet_01v8 d g s b l=1 w=1 nf=1
-rchannel d s 1k
-.ends
-.subckt sky130_fd_pr__pfet_01v8_lvt d g s b l=1 w=1 nf=1
-rchannel d s 10k
-.ends
-.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
-cplate c0 c1 2p
-.ends
-.subckt sky130_fd_pr__res_generic_po r0 r1 w=1 l=1 mult=1
-Rsky130_fd_pr__res_generic_po r0 r1 50
-.ends
-.subckt ct_bias vdd vss en tail_ota iptat
-rtail tail_ota vss 1meg
-riptat iptat vss 1meg
-.ends
-"""
 
 
 def two_pole(name, inputs, output, gain1, pole1, gain2, pole2, invert=False):

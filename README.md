@@ -100,7 +100,6 @@ Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 
 The whole circuit runs in ngspice at about 14 s of CPU for each microsecond of transient at tt, with the
 reltol of 1e-4 that every configuration sets and a 1 ns step (measured on the power bench). The trim bench,
-18 us with ct_cal in Verilator, took between 8 and 10 minutes a corner when run beside other benches. `signoff
-run` spreads its runs over the machine's cores. A whole `.ci/run` in a fresh clone took 768 s on 8 cores
-before the hold stand-in was added, which adds one run of the hold bench (about 5 minutes, the three corners
-side by side). CI aims at 30 minutes, and `.ci/run` prints its own elapsed time.
+18 us with ct_cal in Verilator, took between 8 and 10 minutes a corner when run beside other benches.
+`signoff run` spreads its runs over the machine's cores. A whole `.ci/run` in a fresh clone, with the hold
+stand-in, took 955 s on 8 cores. CI aims at 30 minutes, and `.ci/run` prints its own elapsed time.
