@@ -76,7 +76,7 @@ window of one period the target is 64.
 ## Build and test
 
 The tools are those of the machine: ngspice 45 (with d_cosim and Verilator), xschem, Verilator, Icarus and the
-sky130A kit under `$PDK_ROOT`. Python needs numpy, scipy and pytest (`requirements.txt`).
+sky130A kit under `$PDK_ROOT`. Python needs numpy and pytest (`requirements.txt`).
 
 | command | what it does |
 |---|---|
