@@ -33,6 +33,12 @@ riptat iptat vss 1meg
 """
 
 
+def bench_with_cells(bench, cells):
+    """A bench deck as written, with stand-in subcircuits for its cells and kit devices after its title."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    return "\n".join([lines[0], ".param vdd=1.8", cells] + lines[1:]) + "\n"
+
+
 def run_deck(text, folder, name="deck.sp"):
     """Run an ngspice deck in batch mode and return its printed figures as name -> list of floats."""
     if shutil.which("ngspice") is None:

@@ -1,8 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import KIT_STAND_INS, ROOT, run_deck
-
+from conftest import KIT_STAND_INS, bench_with_cells, run_deck
 
 
 def two_pole(name, inputs, output, gain1, pole1, gain2, pole2, invert=False):
@@ -44,8 +43,7 @@ def expected_margin(gain1, pole1, gain2, pole2):
 
 
 def loop_deck(ota, mirror, mirror_inverts=True):
-    bench = (ROOT / "benches" / "loop.sp").read_text().splitlines()
-    return "\n".join([bench[0], ".param vdd=1.8", stand_ins(ota, mirror, mirror_inverts)] + bench[1:]) + "\n"
+    return bench_with_cells("loop.sp", stand_ins(ota, mirror, mirror_inverts))
 
 
 def test_known_margins(tmp_path):

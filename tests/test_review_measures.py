@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import KIT_STAND_INS, ROOT, run_deck
+from conftest import KIT_STAND_INS, bench_with_cells, run_deck
 
 
 def reference_stand_in(current):
@@ -17,14 +17,9 @@ def reference_stand_in(current):
         ".ends"]) + "\n"
 
 
-def deck(bench, stand_ins):
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
-    return "\n".join([lines[0], ".param vdd=1.8", stand_ins] + lines[1:]) + "\n"
-
-
 @pytest.mark.parametrize("coefficient", [1e-3, -4e-4])
 def test_mirror_temperature_known_slope(tmp_path, coefficient):
-    figures, log = run_deck(deck("dr_mirror_temp.sp", reference_stand_in(f"40u*(1+{coefficient}*(temper-27))")), tmp_path)
+    figures, log = run_deck(bench_with_cells("dr_mirror_temp.sp", reference_stand_in(f"40u*(1+{coefficient}*(temper-27))")), tmp_path)
     expected = [40 * (1 + coefficient * (t - 27)) for t in (-40, 27, 125)]
     assert figures["icharge_ua"] == pytest.approx(expected, rel=1e-3), log
     assert figures["icharge_hot_change_pct"] == [pytest.approx(coefficient * 98 * 100, rel=1e-2)]
@@ -34,7 +29,7 @@ def test_mirror_temperature_known_slope(tmp_path, coefficient):
 
 @pytest.mark.parametrize("slope", [0.02, -0.05])
 def test_supply_known_slope(tmp_path, slope):
-    figures, log = run_deck(deck("dr_supply.sp", reference_stand_in(f"40u*(1+{slope}*(v(vdd)-1.8))")), tmp_path)
+    figures, log = run_deck(bench_with_cells("dr_supply.sp", reference_stand_in(f"40u*(1+{slope}*(v(vdd)-1.8))")), tmp_path)
     expected = [40 * (1 + slope * (v - 1.8)) for v in (1.62, 1.71, 1.8, 1.89, 1.98)]
     assert figures["icharge_ua"] == pytest.approx(expected, rel=1e-3), log
     assert figures["icharge_supply_pct"] == [pytest.approx(slope * 0.36 * 100, rel=1e-2)]
@@ -60,5 +55,5 @@ def core_stand_in(delay):
 
 @pytest.mark.parametrize("delay", [0.3e-9, 0.7e-9])
 def test_comparator_delay_known(tmp_path, delay):
-    figures, log = run_deck(deck("dr_comp_delay.sp", core_stand_in(delay)), tmp_path)
+    figures, log = run_deck(bench_with_cells("dr_comp_delay.sp", core_stand_in(delay)), tmp_path)
     assert figures["delay_ns"] == [pytest.approx(delay * 1e9, abs=0.03)], log
