@@ -5,7 +5,7 @@ BUILD := build
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist cosim sim test signoff hold review clean
+.PHONY: all netlist cosim sim test signoff review clean
 
 all: netlist cosim
 
@@ -37,15 +37,6 @@ test: all
 
 signoff: all
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; done
-
-# signoff run refuses the hold deck, which sets its own supplies (see signoff/pending), so the row is
-# judged at each corner by signoff sim, whose exit status is that of the row
-hold: all
-	@pids=""; for corner in tt slow fast; do \
-	  signoff sim signoff/cold_tick.toml hold --corner $$corner --out $(BUILD)/signoff/hold.$$corner \
-	    >$(BUILD)/hold.$$corner.log 2>&1 & pids="$$pids $$!"; done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	cat $(BUILD)/hold.tt.log $(BUILD)/hold.slow.log $(BUILD)/hold.fast.log; exit $$status
 
 # design-review runs and the corner crossings, one bench at one corner each; logs are kept in build/review
 REVIEW_RUNS := dr_headroom:slow dr_headroom:tt_low dr_headroom:fast_low \

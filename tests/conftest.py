@@ -59,7 +59,7 @@ def run_deck(text, folder, name="deck.sp"):
     return figures, result.stdout + result.stderr
 
 
-def bench_with_dut(bench, replacements, vdd=1.8):
+def bench_with_dut(bench, replacements, vdd=1.8, temperature=27):
     """A bench deck with its models and cells left out and each DUT line replaced by a known stand-in.
 
     A behavioural stand-in has no state for the step control to follow through its edges, so the bench's
@@ -77,7 +77,7 @@ def bench_with_dut(bench, replacements, vdd=1.8):
             continue
         lines.append(line)
     options = tomllib.loads((ROOT / "signoff" / "cold_tick.toml").read_text())["spice"]["options"]
-    lines.insert(1, f".param vdd={vdd}\n.option {options}")
+    lines.insert(1, f".param vdd={vdd}\n.temp {temperature}\n.option {options}")
     return "\n".join(lines) + "\n"
 
 

@@ -33,21 +33,23 @@ def test_range_dead_clock_gives_no_figure(tmp_path):
     assert "carry_step_pct" not in figures
 
 
-@pytest.mark.parametrize("scale, nearest", [(60e6, 22), (59e6, 21)])
-def test_hold_trims_to_nearest_code(tmp_path, scale, nearest):
-    frequency = f"{scale}/(1+0.04*{CODE})*(1+2e-4*(temper-27))*(1-0.02*(v(vdd)-1.8))"
-    deck = bench_with_dut("hold.sp", {"xdut": clock("clk_out", "v(vdd)", frequency)})
+def held_clock(scale, slope=0.04):
+    frequency = f"{scale}/(1+{slope}*{CODE})*(1+2e-4*(temper-27))*(1-0.02*(v(vdd)-1.8))"
+    return {"xdut": clock("clk_out", "v(vdd)", frequency)}
+
+
+@pytest.mark.parametrize("scale, slope, nearest, temperature, supply", [
+    (60e6, 0.04, 22, -40, 1.98), (59e6, 0.04, 21, 125, 1.62), (59e6, 0.04, 21, 27, 1.8),
+    (32.2e6, 0.02, 0, 125, 1.98), (32.5e6, 0.02, 1, -40, 1.62), (60e6, 0.01, 63, 27, 1.62)])
+def test_hold_trims_to_nearest_code(tmp_path, scale, slope, nearest, temperature, supply):
+    """The trim at 27 C and 1.8 V keeps the nearer of the searched code and the next one up."""
+    deck = bench_with_dut("hold.sp", held_clock(scale, slope), vdd=supply, temperature=temperature)
     figures, log = run_deck(deck, tmp_path)
-    assert f"trim code {nearest}," in log
-    trimmed = scale / (1 + 0.04 * nearest) / 1e6
-    expected_error, expected_drift = [], []
-    for temperature in (-40, 27, 125):
-        for supply in (1.62, 1.8, 1.98):
-            mhz = trimmed * (1 + 2e-4 * (temperature - 27)) * (1 - 0.02 * (supply - 1.8))
-            expected_error.append((mhz / 32 - 1) * 100)
-            expected_drift.append((mhz / trimmed - 1) * 100)
-    assert figures["error_pct"] == pytest.approx(expected_error, abs=0.05)
-    assert figures["drift_pct"] == pytest.approx(expected_drift, abs=0.05)
+    assert f"trim code {nearest}," in log, log
+    trimmed = scale / (1 + slope * nearest) / 1e6
+    mhz = trimmed * (1 + 2e-4 * (temperature - 27)) * (1 - 0.02 * (supply - 1.8))
+    assert figures["error_pct"] == [pytest.approx((mhz / 32 - 1) * 100, abs=0.05)]
+    assert figures["drift_pct"] == [pytest.approx((mhz / trimmed - 1) * 100, abs=0.05)]
 
 
 def test_hold_dead_clock_gives_no_figure(tmp_path):
