@@ -46,6 +46,10 @@ let ph0 = tph[0]
 if abs(ph0) < 45
   meas ac fu when tdb=0 fall=1
   meas ac phu find tph at=fu
+  * a phase that has risen above 0 at the crossing is a lag past 180 degrees (a right-half-plane pole)
+  if phu > 0
+    let phu = phu - 360
+  end
   let pm = 180+phu
 end
 echo "ota_loop_dc_phase_deg = $&ph0"
@@ -77,6 +81,9 @@ echo "mirror_loop_dc_phase_deg = $&ph0"
 if rb > 1e9 & abs(ph0) < 45
   meas ac fub when tdb=0 fall=1
   meas ac phub find tph at=fub
+  if phub > 0
+    let phub = phub - 360
+  end
   let pm = 180+phub
   let dcb = tdb[0]
   let fubm = fub/1e6

@@ -60,3 +60,12 @@ The plan budgets 11 us for the trim bench. ct_cal discards the window that is op
 each step takes two periods of the 1 MHz reference, and the search ends between 13.4 us and 16.3 us after
 reset. The trim bench runs for 18 us. A faster search would need windows that start on either reference
 edge.
+
+Loop margin read above 180 degrees
+----------------------------------
+
+With the OTA's Miller capacitor wired to the diode side of the first-stage mirror, the loop bench printed an
+OTA margin of 302 to 305 degrees at tt, slow and fast, and the stability row passed. The return ratio's phase
+had risen to about +125 degrees at the unity crossing (a right-half-plane pole), and the bench added 180 to it.
+The bench now takes a phase above 0 at the crossing as a lag past 180 degrees, which prints -57 degrees at tt
+for that wiring. A pytest case with two right-half-plane poles in either loop holds the bench to it.

@@ -39,7 +39,8 @@ def expected_margin(gain1, pole1, gain2, pole2):
     frequency = np.logspace(0, 10, 200001)
     loop = gain1 * gain2 / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
     unity = np.argmax(np.abs(loop) < 1)
-    return 180 + np.degrees(np.angle(loop[unity]))
+    phase = np.degrees(np.angle(loop[unity]))
+    return 180 + (phase - 360 if phase > 0 else phase)
 
 
 def loop_deck(ota, mirror, mirror_inverts=True):
@@ -71,3 +72,15 @@ def test_positive_mirror_loop_fails(tmp_path):
 def test_loop_without_unity_gain_fails(tmp_path):
     figures, log = run_deck(loop_deck((0.5, 1e4, 1, 5e6), (30, 1e5, 3, 2e7)), tmp_path)
     assert figures.get("phase_margin_deg", [-999])[0] == -999, log
+
+
+@pytest.mark.parametrize("rising", ["ota", "mirror"])
+def test_rising_phase_gives_negative_margin(tmp_path, rising):
+    """Two right-half-plane poles lift the phase to about +140 degrees at the crossing, a margin near -40."""
+    unstable = (-3, -1e5, -3.2, -1.2e5)
+    stable = (100, 1e4, 10, 5e6)
+    ota, mirror = (unstable, stable) if rising == "ota" else (stable, unstable)
+    figures, log = run_deck(loop_deck(ota, mirror), tmp_path)
+    expected = [expected_margin(*ota), expected_margin(*mirror)]
+    assert min(expected) < -30
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=1), log
