@@ -18,7 +18,7 @@ xtiming_a 0 node_a icharge steer_a reset_a ct_timing
 xtiming_b 0 node_b icharge steer_b reset_b ct_timing
 xcomp vdd 0 node_a vref tail set ct_comp
 rreset reset 0 100
-xlatch vdd 0 en set reset steer_a steer_b reset_a reset_b clk ct_latch
+xlatch vdd 0 en set reset steer_a steer_b reset_a reset_b clk q qb ct_latch
 cwire node_a 0 15f
 .tran 10p 20n
 .save v(node_a) v(vref) v(reset_b) v(set) v(vdd)

@@ -31,7 +31,7 @@ xdut vdd 0 vref en code0 code1 code2 code3 code4 code5 clk_out cold_tick
 cload clk_out 0 100f
 
 * latch set and both nodes empty, so the operating point has no metastable latch to settle
-.ic v(xdut.xcore.xlatch.q)={vdd} v(xdut.xcore.xlatch.qb)=0 v(xdut.xcore.node_a)=0 v(xdut.xcore.node_b)=0
+.ic v(xdut.xcore.q)={vdd} v(xdut.xcore.qb)=0 v(xdut.xcore.node_a)=0 v(xdut.xcore.node_b)=0
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ xdut vdd 0 vref en code0 code1 code2 code3 code4 code5 clk_out cold_tick
 cload clk_out 0 100f
 
 * latch set and both nodes empty, so the operating point has no metastable latch to settle
-.ic v(xdut.xcore.xlatch.q)={vdd} v(xdut.xcore.xlatch.qb)=0 v(xdut.xcore.node_a)=0 v(xdut.xcore.node_b)=0
+.ic v(xdut.xcore.q)={vdd} v(xdut.xcore.qb)=0 v(xdut.xcore.node_a)=0 v(xdut.xcore.node_b)=0
 
 * calibration logic; bridge delays are set because xspice defaults to 1 ns
 abridge_in [rst_n en clk_ref clk_out] [rst_digital en_digital ref_digital clk_digital] bridge_in

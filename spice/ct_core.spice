@@ -10,12 +10,13 @@ xbank_b vss node_b g0 g1 g2 g3 g4 g5 ct_bank
 xcomp_a vdd vss node_a vref tail_a set ct_comp
 xcomp_b vdd vss node_b vref tail_b reset ct_comp
 
-* latch, set means node a reached vref
-xlatch vdd vss en set reset steer_a steer_b reset_a reset_b clk ct_latch
+* latch, set means node a reached vref; q and qb named here for the benches' initial state
+xlatch vdd vss en set reset steer_a steer_b reset_a reset_b clk q qb ct_latch
 
-* estimated wire load
-cwire_a node_a vss 15f
-cwire_b node_b vss 15f
+* estimated wire load, until the core is drawn
+* node: 63 met3 bottom plates at 1.30 fF each and about 30 fF of routing and via stacks
+cwire_a node_a vss 112f
+cwire_b node_b vss 112f
 cwire_icharge icharge vss 10f
 cwire_set set vss 3f
 cwire_reset reset vss 3f

@@ -14,6 +14,8 @@ C {devices/opin.sym} 40 -480 0 0 {name=p7 lab=steer_b}
 C {devices/opin.sym} 40 -460 0 0 {name=p8 lab=reset_a}
 C {devices/opin.sym} 40 -440 0 0 {name=p9 lab=reset_b}
 C {devices/opin.sym} 40 -420 0 0 {name=p10 lab=clk}
+C {devices/opin.sym} 40 -400 0 0 {name=p11 lab=q}
+C {devices/opin.sym} 40 -380 0 0 {name=p12 lab=qb}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -460 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
