@@ -5,13 +5,27 @@ BUILD := build
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist cosim sim test signoff review clean
+.PHONY: all netlist cosim layout picture sim test signoff review mismatch clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
 cosim: $(BUILD)/cosim/ct_cal_cosim.so
+
+layout: $(BUILD)/layout/ct_core.gds
+
+# magic writes its .mag files beside the GDS, so it runs inside build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+$(BUILD)/layout/ct_core.gds: layout/ct_core.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/*.mag $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ct_core.tcl) </dev/null >magic.log 2>&1
+	@test -f $@ || { echo "magic: no $@, see $(BUILD)/layout/magic.log"; exit 1; }
+
+# the layout picture in doc/ is committed; this remakes it from the GDS
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/ct_core.gds -rd png=doc/ct_core.png
 
 # xschem needs a writable home of its own; runs that start together can fail without undo_type memory
 $(BUILD)/netlist/%.spice: xschem/%.sch
@@ -50,6 +64,12 @@ review: all
 	@status=0; for run in $(REVIEW_RUNS); do bench=$${run%%:*}; corner=$${run##*:}; \
 	  signoff sim review/cold_tick_review.toml $$bench --corner $$corner >$(BUILD)/review/$$bench.$$corner.log 2>&1 || status=1; \
 	  echo "== $$bench $$corner"; grep -v '^Not a sign-off' $(BUILD)/review/$$bench.$$corner.log; done; exit $$status
+
+# hold at -40 C and 125 C with ten mismatch seeds at tt, and the duty cycle of clk_out, outside CI
+mismatch: all
+	@mkdir -p $(BUILD)
+	signoff sim review/cold_tick_mismatch.toml hold --corner tt --samples 10 --out $(BUILD)/mismatch >$(BUILD)/mismatch.log 2>&1; \
+	  status=$$?; grep -v '^Not a sign-off' $(BUILD)/mismatch.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

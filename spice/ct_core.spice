@@ -13,13 +13,4 @@ xcomp_b vdd vss node_b vref tail_b reset ct_comp
 * latch, set means node a reached vref; q and qb named here for the benches' initial state
 xlatch vdd vss en set reset steer_a steer_b reset_a reset_b clk q qb ct_latch
 
-* estimated wire load, until the core is drawn
-* node: 63 met3 bottom plates at 1.30 fF each and about 30 fF of routing and via stacks
-cwire_a node_a vss 112f
-cwire_b node_b vss 112f
-cwire_icharge icharge vss 10f
-cwire_set set vss 3f
-cwire_reset reset vss 3f
-cwire_vref vref vss 5f
-
 .ends
