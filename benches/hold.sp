@@ -133,5 +133,13 @@ let drift = (mhz/trimmed - 1)*100
 echo "at $&point_temperature C and $&supply V, $&mhz MHz"
 echo "error_pct = $&error"
 echo "drift_pct = $&drift"
+
+* duty cycle of the same periods, high time over the mean period
+let rising = 0
+let falling = 0
+meas tran rising when v(clk_out)=$&half rise=2
+meas tran falling when v(clk_out)=$&half fall=1 td=$&rising
+let duty = (falling - rising)/(periods/3)*100
+echo "duty_pct = $&duty"
 .endc
 .end

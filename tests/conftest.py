@@ -1,3 +1,4 @@
+import math
 import pathlib
 import re
 import shutil
@@ -81,11 +82,12 @@ def bench_with_dut(bench, replacements, vdd=1.8, temperature=27):
     return "\n".join(lines) + "\n"
 
 
-def clock(node, supply, frequency, start="0"):
-    """A behavioural clock on node: zero before start, then a square wave of the given frequency."""
+def clock(node, supply, frequency, start="0", duty=0.5):
+    """A behavioural clock on node: zero before start, then a square wave of the given frequency and duty cycle."""
     phase = f"2*3.14159265*({frequency})*(time-({start}))"
+    threshold = math.cos(math.pi * duty)
     return (f"b{node} {node} 0 v = ({supply})*(time < ({start}) ? 0 : "
-            f"0.5 + 0.5*tanh(30*sin({phase})))")
+            f"0.5 + 0.5*tanh(100*(sin({phase}) - ({threshold}))))")
 
 
 def integrating_clock(node, supply, frequency):

@@ -52,6 +52,14 @@ def test_hold_trims_to_nearest_code(tmp_path, scale, slope, nearest, temperature
     assert figures["drift_pct"] == [pytest.approx((mhz / trimmed - 1) * 100, abs=0.05)]
 
 
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_hold_duty_cycle(tmp_path, duty):
+    frequency = f"59e6/(1+0.04*{CODE})"
+    deck = bench_with_dut("hold.sp", {"xdut": clock("clk_out", "v(vdd)", frequency, duty=duty)})
+    figures, log = run_deck(deck, tmp_path)
+    assert figures["duty_pct"] == [pytest.approx(duty * 100, abs=0.3)], log
+
+
 def test_hold_dead_clock_gives_no_figure(tmp_path):
     deck = bench_with_dut("hold.sp", {"xdut": "rdead clk_out 0 1k"})
     figures, _ = run_deck(deck, tmp_path)

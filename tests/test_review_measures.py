@@ -46,7 +46,7 @@ def core_stand_in(delay):
         "bout out vss v = v(vdd)*(0.5 + 0.5*tanh(2000*(v(inp)-v(inn))))",
         "rtail tail vss 10k",
         ".ends",
-        ".subckt ct_latch vdd vss en set reset steer_a steer_b reset_a reset_b clk",
+        ".subckt ct_latch vdd vss en set reset steer_a steer_b reset_a reset_b clk q qb",
         f"tdelay set vss delayed vss z0=50 td={delay}",
         "rmatch delayed vss 50",
         "breset reset_b vss v = v(vdd) - v(delayed)",
