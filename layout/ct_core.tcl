@@ -24,8 +24,8 @@ proc pin {name layer x0 y0 x1 y1} {
 # bank
 namespace eval ct_bank {
     # unit size, may change after the frequency extraction
-    variable mim_w 3.8
-    variable mim_l 3.8
+    variable mim_w 3.52
+    variable mim_l 3.52
     variable switch_w 0.84
 
     # capm to capm; 1.48 clears capm.11 (1.34) between the node and vss plates
@@ -654,7 +654,7 @@ proc ct_latch {} {
 }
 
 # timing cell
-set ct_timing_cap_side 16.0
+set ct_timing_cap_side 15.05
 
 proc ct_timing {{side ""}} {
     global ct_timing_cap_side
@@ -801,6 +801,14 @@ proc core_label {name layer x0 y0 x1 y1 {port ""}} {
     }
 }
 
+# width of a drawn cell whose lower left corner is at the origin
+proc width {cell} {
+    load $cell
+    select top cell
+    set right [lindex [box values] 2]
+    return [expr {round($right * [cif scale out] * 1000) / 1000.0}]
+}
+
 # a cell with its lower left corner at (x, y), or mirrored left to right with its lower right corner there
 proc core_place {cell x y {mirrored 0}} {
     set at [list [format %.3fum $x] [format %.3fum $y]]
@@ -816,10 +824,11 @@ proc core_draw {} {
     ct_comp_draw
     ct_latch
     ct_timing
+    set bank_w [width ct_bank]
+    set timing_w [width ct_timing]
     load ct_core -silent
 
     # floorplan: banks outside, comparators and latch in the middle row, timing cells above
-    set bank_w 62.48
     set half 25.0
     set latch_y 3.0
     set timing_y 18.0
@@ -828,8 +837,8 @@ proc core_draw {} {
     core_place ct_comp [expr {-$half}] 0
     core_place ct_comp $half 0 1
     core_place ct_latch -8.005 $latch_y
-    core_place ct_timing [expr {-$half}] $timing_y
-    core_place ct_timing $half $timing_y 1
+    core_place ct_timing [expr {-4.84 - $timing_w}] $timing_y
+    core_place ct_timing [expr {4.84 + $timing_w}] $timing_y 1
 
     # both sides alike; s is -1 on the a side and +1 on the b side
     foreach side {a b} s {-1 1} {
@@ -837,7 +846,7 @@ proc core_draw {} {
         set y 13.2
         core_hwire metal2 $y [expr {$s * 24.6}] [expr {$s * 26.4}]
         core_stack 2 4 [expr {$s * 26.2}] $y
-        core_hwire metal4 $y [expr {$s * 4.0}] [expr {$s * 27.9}] 0.6
+        core_hwire metal4 $y [expr {$s * 4.0}] [expr {$s * 27.6}] 0.6
         core_via 3 [expr {$s * 27.5}] $y
         set y [expr {$timing_y + 1.73}]
         core_hwire metal2 $y [expr {$s * 4.84}] [expr {$s * 4.1}] 0.4

@@ -11,5 +11,9 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
-view.save_image(png, 900, 700)
+
+# image shaped like the cell, 1000 pixels wide
+box = view.active_cellview().cell.dbbox()
+height = int(1000 * box.height() / box.width()) + 40
+view.zoom_box(box.enlarged(2, 2))
+view.save_image(png, 1000, height)

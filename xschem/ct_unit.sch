@@ -7,7 +7,7 @@ E {}
 C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=vss}
 C {devices/iopin.sym} 40 -580 0 0 {name=p2 lab=node}
 C {devices/ipin.sym} 40 -560 0 0 {name=p3 lab=gate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -460 0 0 {name=C1 model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -460 0 0 {name=C1 model=cap_mim_m3_1 W=3.52 L=3.52 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -490 0 1 {name=l1 lab=top}
 C {devices/lab_pin.sym} 240 -430 0 1 {name=l2 lab=node}
 T {unit, met3 bottom plate on the node, on minus off near 30 ff} 220 -410 0 0 0.2 0.2 {}
