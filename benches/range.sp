@@ -49,16 +49,16 @@ while index < 12
     alter vcode$&bit dc=$&level
     let bit = bit + 1
   end
-  * six periods after one to settle, longer runs at the slow codes
-  let stop = 0.25u + code*8n
+  * three periods after one to settle, longer runs at the slow codes
+  let stop = 0.15u + code*5n
   tran 1n $&stop
   let periods = 0
-  meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=8
+  meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
   if periods <= 0
     echo "error: no oscillation"
     quit 1
   end
-  let mhz[index] = 6/periods/1e6
+  let mhz[index] = 3/periods/1e6
   destroy all
   let index = index + 1
 end

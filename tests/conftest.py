@@ -57,7 +57,7 @@ def run_deck(text, folder, name="deck.sp"):
         except ValueError:
             continue
         figures.setdefault(match.group(1), []).append(value)
-    return figures, result.stdout + result.stderr
+    return figures, result.stdout + result.stderr + f"\nexit status {result.returncode}\n"
 
 
 def bench_with_dut(bench, replacements, vdd=1.8, temperature=27):

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from conftest import bench_with_dut, clock, integrating_clock, run_deck
@@ -79,25 +81,43 @@ def test_power_dead_clock_gives_no_figure(tmp_path):
     assert "total_mw" not in figures
 
 
+def gated_oscillator(delays):
+    """A 32 MHz clock that starts once en, vdd and vref have each been good for their own delay."""
+    lines = []
+    for node, threshold, delay in (("en", 1.7, delays["en"]), ("vdd", 1.7, delays["vdd"]), ("vref", 0.44, delays["vref"])):
+        capacitance = delay / (1e3 * math.log(2))
+        lines += [f"bgood_{node} good_{node} 0 v = v({node}) > {threshold} ? 1 : 0",
+                  f"rgood_{node} good_{node} late_{node} 1k",
+                  f"cgood_{node} late_{node} 0 {capacitance}"]
+    ready = "v(late_en) > 0.5 && v(late_vdd) > 0.5 && v(late_vref) > 0.5"
+    lines.append(integrating_clock("clk_out", "1.8", f"({ready}) ? 32e6 : 0"))
+    return {"xdut": "\n".join(lines)}
+
+
 def test_startup_known_delays(tmp_path):
+    delays = {"en": 0.3e-6, "vdd": 0.7e-6, "vref": 0.5e-6}
+    figures, log = run_deck(bench_with_dut("startup.sp", gated_oscillator(delays)), tmp_path)
+    # each supply crosses its threshold a little after its event, and the second rising edge comes one period later
     period = 1 / 32e6
-    starts = {"xenable": ("clk_enable", "vdd_enable", 0.2e-6 + 0.4e-6),
-              "xramp": ("clk_ramp", "vdd_ramp", 0.2e-6 + 0.9e-6),
-              "xlate": ("clk_late", "vdd_late", 0.5e-6 + 0.6e-6)}
-    replacements = {name: clock(node, "1.8", "32e6", start=f"{start}")
-                    for name, (node, _, start) in starts.items()}
-    figures, log = run_deck(bench_with_dut("startup.sp", replacements), tmp_path)
-    # the second rising edge through 90% of the supply comes a little over one period after the start
-    expected = [0.4 + period * 1e6, 0.9 + period * 1e6, 0.6 + period * 1e6]
+    good = [200e-9 + 0.2e-9 * 1.7 / 1.8, 200e-9 + 100e-9 * 1.7 / 1.8, 500e-9 + 100e-9 * 0.44 / 0.45]
+    events = [200e-9, 200e-9, 500e-9]
+    waits = [delays["en"], max(delays["en"], delays["vdd"]), delays["vref"]]
+    expected = [(g - e + w + period) * 1e6 for g, e, w in zip(good, events, waits)]
     assert figures["time_us"] == pytest.approx(expected, abs=0.01), log
 
 
-def test_startup_dead_copy_gives_no_figure(tmp_path):
-    replacements = {"xenable": clock("clk_enable", "1.8", "32e6", start="0.6u"),
-                    "xramp": "rdead clk_ramp 0 1k",
-                    "xlate": clock("clk_late", "1.8", "32e6", start="1.1u")}
-    figures, _ = run_deck(bench_with_dut("startup.sp", replacements), tmp_path)
+def test_startup_dead_case_fails(tmp_path):
+    """A circuit that never starts after a late vref leaves the run without its third figure, and failed."""
+    delays = {"en": 0.3e-6, "vdd": 0.7e-6, "vref": 10e-6}
+    figures, log = run_deck(bench_with_dut("startup.sp", gated_oscillator(delays)), tmp_path)
+    assert len(figures["time_us"]) == 2, log
+    assert "exit status 0" not in log
+
+
+def test_startup_dead_at_enable_gives_no_figure(tmp_path):
+    figures, log = run_deck(bench_with_dut("startup.sp", {"xdut": "rdead clk_out 0 1k"}), tmp_path)
     assert "time_us" not in figures
+    assert "exit status 0" not in log
 
 
 def test_trim_known_oscillator(tmp_path):
