@@ -69,3 +69,96 @@ OTA margin of 302 to 305 degrees at tt, slow and fast, and the stability row pas
 had risen to about +125 degrees at the unity crossing (a right-half-plane pole), and the bench added 180 to it.
 The bench now takes a phase above 0 at the crossing as a lag past 180 degrees, which prints -57 degrees at tt
 for that wiring. A pytest case with two right-half-plane poles in either loop holds the bench to it.
+
+Range lost to extraction
+------------------------
+
+The first extracted core (unit 3.8 um, C0 16 um) ran code 0 at slow at 39.75 MHz, against at least 42 MHz
+(``signoff sim signoff/cold_tick.toml range --corner slow`` on 2026-12-23). The schematic with its estimated
+wire loads had given 45.15 MHz. Extraction put 254 fF of wiring on each timing node where the estimate had
+112 fF. Of that, 85 fF is to vss and 23 fF to the gate lines, close to the estimate, but 144 fF (2.29 fF a
+unit) is between each unit's top plate and the node sheet beside it, so each step grew by about 8%. The
+comparators and the latch also gained their own wiring (37 fF and 33 fF in all), which lengthens t_d. The
+unit was cut to 3.52 um and C0 to 15.05 um. The slope of period against code at slow fell from 0.935 ns to
+0.81 ns a code, which puts the step at the slow corner's trim code at 2.6%.
+
+Three sizing targets that cannot all hold
+-----------------------------------------
+
+The plan asks for about 5% of margin on both range rows and a step of at most 2.6% at every corner's trim
+code. With the present comparator delay (see above) these cannot all be met. On the extracted core the
+period is about 23 ns + 0.81 ns a code at slow and 13.8 ns + 0.46 ns a code at fast, so a 2.6% step at slow
+fixes the slope, and C0 alone then trades code 0 at slow against code 63 at fast. Runs of the range bench
+on the extracted core (2026-12-23, ``signoff sim``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit, C0
+     - code 0 at slow
+     - code 63 at fast
+     - step at the slow trim code
+   * - 3.8 um, 16 um
+     - 39.75 MHz
+     - 20.54 MHz
+     - 3.0%
+   * - 3.52 um, 14.8 um
+     - 44.09 MHz
+     - 23.52 MHz
+     - 2.6%
+   * - 3.52 um, 15.1 um
+     - 42.98 MHz
+     - 23.34 MHz
+     - 2.6%
+
+C0 is 15.05 um, between the last two, which leaves both rows about 2.5% of margin. The step limit was kept
+because lock_model judges half of it. A faster comparator would give the margin back.
+
+Bank MIMs drawn by layer
+------------------------
+
+The kit's MIM generator always adds a via3 column on the bottom plate, even with ``bconnect 0``, which
+leaves no room for the top plate's island in the unit pitch. The bank's MIMs are painted layer by layer
+(met3, capm, its contact and met4), and Magic extracts them as cap_mim_m3_1 with the top plate first. The
+comparators, the latch and the timing cells use the generators.
+
+Wiring DRC of the first assembly
+--------------------------------
+
+The first assembled core failed DRC on met3 width at wire corners, where a vertical wire ended at the centre
+line of a horizontal one, and on met3 area at via stacks whose met3 was only a landing pad. Wires now run half
+a width past each end, and met3 pads are 0.5 um square. After the unit was resized, the node's met4 run ended
+0.215 um from a dummy island's met4 at the bank edge, and it now stops 0.5 um short of it.
+
+Matching
+--------
+
+The trim at start-up takes out every error that is the same at 27 C and at the run's own temperature and
+supply, so mismatch matters where it is not trimmed: the carry steps, the duty cycle and the drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - figure they set
+     - how they are matched
+   * - bank units of each bit against the bits below it
+     - carry steps (carry_monotonic, carry_mismatch) and the step sizes
+     - same unit everywhere, each bit's units point-symmetric about the array's centre, a ring of dummies
+   * - comparator input pairs (XM1, XM2) and their loads
+     - each comparator's threshold, so the period, and the difference of the two thresholds, so the duty
+       cycle
+     - pairs split into fingers in an ABBA row, loads side by side in one orientation
+   * - the two timing capacitors and the two banks
+     - duty cycle
+     - drawn alike and mirrored about the comparators
+   * - ct_ref's mirror copies (charging output against the reference device)
+     - charging current, so the frequency before trim, and its drift with supply
+     - same device and bias for every copy, cascoded output
+   * - ct_ref's tail copies
+     - comparator bias, so t_d
+     - second order; trimmed at 27 C
+   * - ct_ota's input pair
+     - the string voltage, so the charging current (1 mV moves f by about 0.2%)
+     - a matched pfet_01v8_lvt pair of W = 4, L = 1; the offset is trimmed out at 27 C and only its drift
+       remains

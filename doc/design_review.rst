@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and
-the plan alone. A second review of the plan added S1 to S3. Each finding below is a failing case worked through
-by hand. Its fix is in the design, and the last two columns give the run that covers it and what that run
-showed. Every result is from the schematic, run on 2026-12-22 with ``signoff sim`` on the sign-off benches or
-with ``make review`` (configuration review/cold_tick_review.toml) for the design-review runs.
+the plan alone. A second review of the plan added S1 to S3, and a review of the plan for the drawn core, the
+model and the logic added D1 to D5. Each finding below is a failing case worked through by hand. Its fix is
+in the design, and the last two columns give the run that covers it and what that run showed. R1 to R9 and
+S1 and S3 were run on the schematic on 2026-12-22 with ``signoff sim`` on the sign-off benches or with
+``make review`` (configuration review/cold_tick_review.toml). Results that name the extracted core come from
+``signoff run signoff/cold_tick.toml`` and ``signoff run signoff/ct_core.toml`` on 2026-12-23, with ct_core
+extracted in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -91,21 +94,24 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
      - C0 and the unit sized from both extreme corners, ct_cal timed at 85 MHz, code reset to 32, saturating
        counters.
      - range rows; flow_setup (not built yet)
-     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. The hold row at tt gives -0.48% to +1.34%.0
+     - Extracted core: code 0 gives 43.11 MHz at slow and code 63 gives 23.37 MHz at fast, so both range rows
+       are met (see the design notes for the margin). The code resets to 32 in ct_cal. ct_cal's timing at
+       85 MHz and the counter's saturation are not shown yet, because the flow and the logic bench are not
+       built.
    * - R11
      - If en falls during the search, the open window closes short and a wrong bit is dropped, and done then
        holds that code.
      - breaks function
      - en enters ct_cal, and a fall before done restarts the search from bit 5.
      - logic bench (not built yet)
-     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. The hold row at tt gives -0.48% to +1.34%.1
+     - Not run. The restart is in ct_cal's RTL, but the logic bench that would show it is not built yet.
    * - R12
      - The benches as first planned came to about 310 us of whole-circuit transient, near the CI budget.
      - degrades the CI aim
      - Oscillating benches start from an operating point with the latch set, codes are stepped inside one
        run, and hold trims by period measurement.
      - CI run time, recorded in the README
-     - Charging current tilted to +0.96% at 125 C and -1.32% at -40 C against 27 C at tt (slow +0.96%, -1.46%; fast +1.03%, -1.30%), which cancels the comparator's delay drift. The hold row at tt gives -0.48% to +1.34%.2
+     - Met. The CI run time and its CPU time are recorded in the README.
    * - S1
      - A single nfet common-source stage that senses the mirror's reference drain and drives the common gate
        inverts twice around the loop, so the loop is positive and latches.
@@ -119,8 +125,10 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
      - hides a miss
      - These rows are to use the core netlist extracted in the same CI run, and fail where it is missing. Until
        the core is drawn they run on the schematic and are recorded as schematic results.
-     - range and hold rows once the core is drawn (pending)
-     - Open. The core is not drawn yet, so range and hold are schematic results, listed in signoff/pending.
+     - range and hold rows on the extracted core
+     - Closed. ct_core has its layout in signoff/cold_tick.toml, so every bench that instantiates it
+       simulates the netlist extracted in the same run, and a missing or failing extraction fails the run.
+       Range, hold, lock, startup and power are extracted results.
    * - S3
      - An injection in the OTA loop alone does not see the regulation loop, whose margin can be poor while
        the row reads about 60 degrees.
@@ -129,6 +137,47 @@ with ``make review`` (configuration review/cold_tick_review.toml) for the design
        and prints both margins under the row's figure.
      - stability row
      - Met. OTA loop 86.3, 87.1 and 85.8 degrees and mirror loop 62.7, 58.6 and 67.0 degrees at tt, slow and fast.
+   * - D1
+     - Benches set ``.ic`` on xdut.xcore.xlatch.q, a net inside a subcell, which names nothing once ct_core is
+       extracted as one flat cell.
+     - breaks CI
+     - The latch outputs are brought up to ct_core as q and qb, and every bench names only nets of ct_core's
+       own level (q, qb, node_a, node_b), each labelled on metal in the layout's top cell.
+     - every oscillating row on the extracted core
+     - Met. trim, startup, power, range and hold all ran on the extracted core at every corner.
+   * - D2
+     - The faults first suggested cannot be caught once the benches run the extracted core.
+     - breaks CI
+     - One circuit fault sits outside the drawn core, one layout fault is a connectivity slip that LVS judges,
+       and the fault that must move the model sits where the model and the circuit part.
+     - the [[fault]] entries
+     - ota_miller_on_diode (Miller capacitor on the mirror's diode side) turns stability to fail at every
+       corner (-57, -55 and -58 degrees). bank_unit_on_wrong_bit (one bit-4 unit on bit 3's gate line) fails
+       LVS. The model fault and the logic fault are not built yet.
+   * - D3
+     - A logic bench that reads the model's curves from the same run finds none on a fresh clone.
+     - breaks CI
+     - The logic bench stands alone on committed cases written by ``make model-records``.
+     - logic_bench (not built yet)
+     - Not run. The logic bench is not built yet.
+   * - D4
+     - Extraction adds load that the schematic lacks, so code 0 at slow falls and the step at the trim code
+       grows.
+     - breaks range
+     - The units' bottom plates go on the timing node, the schematic's wire loads took in the plates and
+       routing before drawing, and C0 and the unit are sized against the extracted core.
+     - range rows on the extracted core
+     - Met, with less margin than planned. The first extraction gave 39.75 MHz at code 0 at slow, because each
+       unit's top plate couples 2.29 fF to the node sheet beside it. With a 3.52 um unit and a 15.05 um C0,
+       code 0 gives 43.11 MHz at slow and code 63 gives 23.37 MHz at fast, and the step at the slow trim
+       code is 2.6%. About 5% of margin on both rows and a 2.6% step cannot all hold with the present
+       comparator delay (design notes).
+   * - D5
+     - 27 hold runs that each retrim would add about 100 us of transient.
+     - degrades the CI aim
+     - The hold bench makes no run that its search has already made and measures three periods.
+     - CI run time
+     - Met. Each hold run makes seven short transients (six search steps and the point), 35 to 53 s of CPU on the extracted core, and the whole CI run is recorded in the README.
 
 Corner crossings
 ----------------
