@@ -13,11 +13,11 @@ rreference vref_source vref 1k
 venable en_source 0 {vdd}
 renable en_source en 1k
 
-* code 24, the trim code at tt, held by the logic
+* code 22, the trim code at tt on the extracted core, held by the logic
 vcode0 code0_source 0 0
-vcode1 code1_source 0 0
-vcode2 code2_source 0 0
-vcode3 code3_source 0 {vdd}
+vcode1 code1_source 0 {vdd}
+vcode2 code2_source 0 {vdd}
+vcode3 code3_source 0 0
 vcode4 code4_source 0 {vdd}
 vcode5 code5_source 0 0
 rcode0 code0_source code0 1k

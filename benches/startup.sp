@@ -13,10 +13,10 @@ renable en_source en 1k
 vreference vref_source 0 pulse(0.45 0.45 0 1n 1n 10u 20u)
 rreference vref_source vref 1k
 
-* code 24, the trim code at tt, with its high bits from the supply
+* code 22, the trim code at tt on the extracted core, with its high bits from the supply
 vcode_low code_low 0 0
 rcode_high vdd code_high 1k
-xdut vdd 0 vref en code_low code_low code_low code_high code_high code_low clk_out cold_tick
+xdut vdd 0 vref en code_low code_high code_high code_low code_high code_low clk_out cold_tick
 cload clk_out 0 100f
 
 .control
