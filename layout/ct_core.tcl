@@ -14,10 +14,14 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc pin {name layer x0 y0 x1 y1} {
+proc tag {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
-    port make
+}
+
+proc pin {name layer x0 y0 x1 y1 {index ""}} {
+    tag $name $layer $x0 $y0 $x1 $y1
+    port make {*}$index
 }
 
 
@@ -273,18 +277,10 @@ proc ct_bank::draw_bank {} {
     }
 }
 
-# comparator
-# met1 landing pad, via1 and met2 stub at one track crossing
-proc ct_comp_via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # via onto a channel track, widening the track to reach it
 proc ct_comp_reach {spanName net x y} {
     upvar $spanName span
-    ct_comp_via1 $x $y
+    core_via 1 $x $y
     lassign [dict get $span $net] low high
     dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
@@ -292,12 +288,6 @@ proc ct_comp_reach {spanName net x y} {
 proc ct_comp_device {type name x y args} {
     area $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 0 viagate 0
-}
-
-proc ct_comp_label {name index layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 proc ct_comp_draw {} {
@@ -399,7 +389,7 @@ proc ct_comp_draw {} {
     rect locali 0.54 [expr {$bottom + 0.02}] 0.71 [expr {$top - 0.02}]
     rect viali 0.54 [expr {$bottom + 0.1}] 0.71 [expr {$top - 0.1}]
     rect metal1 0.51 [expr {$bottom + 0.07}] 0.74 [expr {$tail + 0.16}]
-    ct_comp_via1 0.625 $tail
+    core_via 1 0.625 $tail
     foreach {name x input drain} {
         XM2a 2.0 inn right
         XM1a 3.9 inp left
@@ -412,14 +402,14 @@ proc ct_comp_draw {} {
         foreach side {-1 1} {
             set source [expr {$x + $side * 0.64}]
             rect metal1 [expr {$source - 0.115}] $top [expr {$source + 0.115}] $tail
-            ct_comp_via1 $source $tail
+            core_via 1 $source $tail
         }
 
         rect locali [expr {$x - 0.495}] [expr {$top + 0.235}] [expr {$x + 0.495}] [expr {$top + 0.405}]
         rect viali [expr {$x - 0.085}] [expr {$top + 0.235}] [expr {$x + 0.085}] [expr {$top + 0.405}]
         set y [dict get $gate $input]
         rect metal1 [expr {$x - 0.13}] [expr {$top + 0.175}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        ct_comp_via1 $x $y
+        core_via 1 $x $y
 
         set y [dict get $track $drain]
         rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $bottom
@@ -439,12 +429,12 @@ proc ct_comp_draw {} {
     rect metal2 0 [expr {$inp - 0.15}] 6.0 [expr {$inp + 0.15}]
 
     # ports in schematic order
-    ct_comp_label vdd 1 metal1 0 13.55 $width 14.03
-    ct_comp_label vss 2 metal1 0 0 $width 0.48
-    ct_comp_label inp 3 metal2 0 [expr {$inp - 0.15}] 0.5 [expr {$inp + 0.15}]
-    ct_comp_label inn 4 metal2 0 [expr {$inn - 0.15}] 0.5 [expr {$inn + 0.15}]
-    ct_comp_label tail 5 metal2 0 [expr {$tail - 0.15}] 0.5 [expr {$tail + 0.15}]
-    ct_comp_label out 6 metal2 [expr {$width - 0.5}] 6.25 $width 6.55
+    pin vdd metal1 0 13.55 $width 14.03 1
+    pin vss metal1 0 0 $width 0.48 2
+    pin inp metal2 0 [expr {$inp - 0.15}] 0.5 [expr {$inp + 0.15}] 3
+    pin inn metal2 0 [expr {$inn - 0.15}] 0.5 [expr {$inn + 0.15}] 4
+    pin tail metal2 0 [expr {$tail - 0.15}] 0.5 [expr {$tail + 0.15}] 5
+    pin out metal2 [expr {$width - 0.5}] 6.25 $width 6.55 6
     select clear
 }
 
@@ -793,14 +783,6 @@ proc core_vwire {layer x y0 y1 {w 0.3}} {
     rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
 }
 
-proc core_label {name layer x0 y0 x1 y1 {port ""}} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    if {$port ne ""} {
-        port make $port
-    }
-}
-
 # width of a drawn cell whose lower left corner is at the origin
 proc width {cell} {
     load $cell
@@ -852,12 +834,12 @@ proc core_draw {} {
         core_hwire metal2 $y [expr {$s * 4.84}] [expr {$s * 4.1}] 0.4
         core_stack 2 4 [expr {$s * 4.3}] $y
         core_vwire metal4 [expr {$s * 4.3}] 13.2 $y 0.6
-        core_label node_$side metal4 [expr {$s * 4.3 - 0.3}] 15.5 [expr {$s * 4.3 + 0.3}] 16.0
+        tag node_$side metal4 [expr {$s * 4.3 - 0.3}] 15.5 [expr {$s * 4.3 + 0.3}] 16.0
 
         # reference and tail
         core_hwire metal2 12.2 [expr {$s * 24.6}] [expr {$s * 25.8}]
         core_via 2 [expr {$s * 25.6}] 12.2
-        core_label tail_$side metal2 [expr {min($s * 24.6, $s * 25.2)}] 12.55 [expr {max($s * 24.6, $s * 25.2)}] 12.85 \
+        pin tail_$side metal2 [expr {min($s * 24.6, $s * 25.2)}] 12.55 [expr {max($s * 24.6, $s * 25.2)}] 12.85 \
             [expr {$side eq "a" ? 6 : 7}]
 
         # comparator output to the latch input beside it, set on the a side at 5.0, reset on the b side at 6.4
@@ -896,27 +878,27 @@ proc core_draw {} {
 
     # reference across both comparators
     core_hwire metal3 12.2 -25.6 25.6
-    core_label vref metal3 -0.5 12.05 0.5 12.35 3
+    pin vref metal3 -0.5 12.05 0.5 12.35 4
 
     # charging current across the channel
     core_hwire metal2 [expr {$timing_y + 3.2}] -4.84 4.84
-    core_label icharge metal2 -0.5 [expr {$timing_y + 3.05}] 0.5 [expr {$timing_y + 3.35}] 4
+    pin icharge metal2 -0.5 [expr {$timing_y + 3.05}] 0.5 [expr {$timing_y + 3.35}] 5
 
     # enable, latch state and clock
-    core_label en metal2 0.205 1.2 0.505 [expr {$latch_y + 0.5}] 2
-    core_label q metal2 -1.385 [expr {$latch_y + 10.7}] -1.085 [expr {$latch_y + 11.16}]
-    core_label qb metal2 1.085 [expr {$latch_y + 10.7}] 1.385 [expr {$latch_y + 11.16}]
-    core_label clk metal2 7.175 [expr {$latch_y + 10.7}] 7.475 [expr {$latch_y + 11.16}] 14
+    pin en metal2 0.205 1.2 0.505 [expr {$latch_y + 0.5}] 3
+    tag q metal2 -1.385 [expr {$latch_y + 10.7}] -1.085 [expr {$latch_y + 11.16}]
+    tag qb metal2 1.085 [expr {$latch_y + 10.7}] 1.385 [expr {$latch_y + 11.16}]
+    pin clk metal2 7.175 [expr {$latch_y + 10.7}] 7.475 [expr {$latch_y + 11.16}] 14
 
     # supplies: vdd rail across comparators and latch, vss rail below everything, timing cells' vss down the middle
     set left [expr {-$half - 2.0 - $bank_w}]
     set right [expr {$half + 2.0 + $bank_w}]
     rect metal1 -10.4 13.56 -8.0 14.03
     rect metal1 8.0 13.56 10.4 14.03
-    core_label vdd metal1 -9.6 13.56 -8.8 14.03 1
+    pin vdd metal1 -9.6 13.56 -8.8 14.03 1
     rect metal1 -$half -1.2 $half 0.48
     rect metal1 $left -1.2 $right -0.3
-    core_label vss metal1 -1.0 -1.2 1.0 -0.3 2
+    pin vss metal1 -1.0 -1.2 1.0 -0.3 2
     foreach x {-7.0 7.0} {
         rect metal1 [expr {$x - 0.5}] 0.48 [expr {$x + 0.5}] [expr {$latch_y + 0.48}]
     }
@@ -940,7 +922,7 @@ proc core_draw {} {
     for {set bit 0} {$bit < 6} {incr bit} {
         set y [expr {-1.8 - 0.6 * $bit}]
         core_hwire metal1 $y $left $right 0.32
-        core_label g$bit metal1 -0.5 [expr {$y - 0.16}] 0.5 [expr {$y + 0.16}] [expr {8 + $bit}]
+        pin g$bit metal1 -0.5 [expr {$y - 0.16}] 0.5 [expr {$y + 0.16}] [expr {8 + $bit}]
     }
 }
 
