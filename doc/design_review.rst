@@ -94,7 +94,7 @@ extracted in the same run.
      - C0 and the unit sized from both extreme corners, ct_cal timed at 85 MHz, code reset to 32, saturating
        counters.
      - range rows; flow_setup (not built yet)
-     - Extracted core: code 0 gives 43.11 MHz at slow and code 63 gives 23.37 MHz at fast, so both range rows
+     - Extracted core: code 0 gives 43.14 MHz at slow and code 63 gives 23.37 MHz at fast, so both range rows
        are met (see the design notes for the margin). The code resets to 32 in ct_cal. ct_cal's timing at
        85 MHz and the counter's saturation are not shown yet, because the flow and the logic bench are not
        built.
@@ -169,7 +169,7 @@ extracted in the same run.
      - range rows on the extracted core
      - Met, with less margin than planned. The first extraction gave 39.75 MHz at code 0 at slow, because each
        unit's top plate couples 2.29 fF to the node sheet beside it. With a 3.52 um unit and a 15.05 um C0,
-       code 0 gives 43.11 MHz at slow and code 63 gives 23.37 MHz at fast, and the step at the slow trim
+       code 0 gives 43.14 MHz at slow and code 63 gives 23.37 MHz at fast, and the step at the slow trim
        code is 2.6%. About 5% of margin on both rows and a 2.6% step cannot all hold with the present
        comparator delay (design notes).
    * - D5
@@ -183,7 +183,9 @@ Corner crossings
 ----------------
 
 Each block's shortest run was made once outside CI at the crossings that the ranges allow, with
-``make review``. The whole circuit (power bench, code 24 held) oscillated at every crossing.
+``make review`` on 2026-12-23. The power runs take the whole circuit (code 22 held) with ct_core extracted in
+the same run, and it oscillated at every crossing. The dr_ runs take the leaf cells from their schematics,
+because only the core as a whole is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -192,19 +194,19 @@ Each block's shortest run was made once outside CI at the crossings that the ran
      - run
      - result
    * - ss, -40 C, 1.62 V, passives high
-     - power; dr_headroom; dr_comp_delay
-     - 0.409 mW; smallest headroom 0.064 V; t_d 1.78 ns
+     - power (extracted core); dr_headroom; dr_comp_delay
+     - 0.413 mW; smallest headroom 0.064 V; t_d 1.78 ns
    * - tt, 27 C, 1.62 V
      - dr_headroom
      - smallest headroom 0.097 V
    * - ff, 125 C, 1.62 V, passives low
-     - power; dr_headroom; dr_comp_delay
-     - 0.661 mW; smallest headroom 0.027 V; t_d 1.36 ns
+     - power (extracted core); dr_headroom; dr_comp_delay
+     - 0.667 mW; smallest headroom 0.027 V; t_d 1.33 ns
    * - ss, -40 C, 1.62 V, passives low
-     - power
-     - 0.544 mW
+     - power (extracted core)
+     - 0.550 mW
    * - ff, 125 C, 1.98 V, passives high
-     - power
-     - 0.647 mW
+     - power (extracted core)
+     - 0.654 mW
 
 No block stopped working at a crossing, so no case was added as a row.
