@@ -111,7 +111,7 @@ extracted in the same run.
      - Oscillating benches start from an operating point with the latch set, codes are stepped inside one
        run, and hold trims by period measurement.
      - CI run time, recorded in the README
-     - Met. The CI run time and its CPU time are recorded in the README.
+     - Met. The final CI run in a fresh clone took 982 s and 109.2 CPU-minutes on 8 cores (README).
    * - S1
      - A single nfet common-source stage that senses the mirror's reference drain and drives the common gate
        inverts twice around the loop, so the loop is positive and latches.

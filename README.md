@@ -57,7 +57,7 @@ at the slow corner's trim code is held at 2.6% while the comparator delay stays 
 | size | 9337 um² (173.4 by 53.9 um), see doc/ct_core.png |
 | DRC (KLayout and Magic), LVS, extraction | zero errors, match, done in `signoff run signoff/ct_core.toml` |
 | core_code0, the core with the reference blocks from their schematics | 55.06, 43.09 and 71.30 MHz at tt, slow and fast (at least 42 MHz); held open in signoff/pending because the blocks around the core are not drawn |
-| wiring on each timing node (extraction) | 85 fF to vss, 23 fF to the gate lines, 2.29 fF from each unit's top plate |
+| wiring on each timing node (extraction) | 78 fF to vss, 22 fF to the gate lines, and 127 fF to the 63 units' top plates (about 2 fF each, in series with each switch) |
 
 ![drawn core](doc/ct_core.png)
 
@@ -138,8 +138,8 @@ row) and a bank unit on the neighbouring bit's gate line in the layout script (c
 
 ## Run time
 
-The final `.ci/run` in a fresh clone on 2026-12-23 took {CI_ELAPSED} s and {CI_CPU} CPU-minutes (user and
-system) with nproc {CI_NPROC}. The longest runs are the trim bench (18 us with ct_cal in Verilator, about
-10 minutes a corner), the start-up bench (three cases in turn, about 4 minutes a corner) and the range bench's
+The final `.ci/run` in a fresh clone on 2026-12-23 took 982 s and 109.2 CPU-minutes (user and
+system) with nproc 8, as .ci/run printed them. The longest runs are the trim bench (18 us with ct_cal in Verilator, 10 to
+16 minutes a corner), the start-up bench (three cases in turn, about 4 minutes a corner) and the range bench's
 13 runs. CI aims at 30 minutes and must land within 120 minutes on a machine with 2 cores, so its CPU time is
 kept under 150 CPU-minutes.
