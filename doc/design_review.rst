@@ -184,7 +184,7 @@ Corner crossings
 
 Each block's shortest run was made once outside CI at the crossings that the ranges allow, with
 ``make review`` on 2026-12-23. The power runs take the whole circuit (code 22 held) with ct_core extracted in
-the same run, and it oscillated at every crossing. The dr_ runs take the leaf cells from their schematics,
+the same run, and it oscillated at every crossing. The ``dr_`` decks take the leaf cells from their schematics,
 because only the core as a whole is drawn.
 
 .. list-table::
