@@ -162,3 +162,12 @@ supply, so mismatch matters where it is not trimmed: the carry steps, the duty c
      - the string voltage, so the charging current (1 mV moves f by about 0.2%)
      - a matched pfet_01v8_lvt pair of W = 4, L = 1; the offset is trimmed out at 27 C and only its drift
        remains
+
+Drift on the extracted core
+---------------------------
+
+The drift stretch row (within ±1.5% of the trimmed frequency) is missed on the extracted core in the final CI
+run: -2.46% at tt, -40 C and 1.62 V, -2.19% at slow and -2.14% at fast. On the schematic with estimated wire
+loads the worst was -1.91% (fast, 125 C). The tt points at -40 C show most of it as supply sensitivity
+(-2.46% at 1.62 V, -0.78% at 1.8 V, -0.31% at 1.98 V). Its cause has not been analysed yet, and no attempt was
+made in this work, since the row is a stretch row and the hold row it sits under is met at every point.
