@@ -5,7 +5,7 @@ BUILD := build
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist cosim layout picture sim test signoff review mismatch clean
+.PHONY: all netlist cosim layout picture sim test signoff review mismatch model-records plots clean
 
 all: netlist cosim layout
 
@@ -70,6 +70,17 @@ mismatch: all
 	@mkdir -p $(BUILD)
 	signoff sim review/cold_tick_mismatch.toml hold --corner tt --samples 10 --out $(BUILD)/mismatch >$(BUILD)/mismatch.log 2>&1; \
 	  status=$$?; grep -v '^Not a sign-off' $(BUILD)/mismatch.log; exit $$status
+
+# the model at each corner; writes the logic bench's curves into tests/cases and doc/model_records.rst,
+# both committed. signoff sim exits 1 on the missed step row, so a run counts as made when it left
+# its model.json, which records.py requires
+model-records: all
+	@rm -rf $(BUILD)/model-records; mkdir -p $(BUILD)/model-records
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/cold_tick.toml model --corner $$corner --samples 0 -j 1 --out $(BUILD)/model-records/$$corner \
+	    >$(BUILD)/model-records/$$corner.log 2>&1 & done; wait; \
+	  grep -h -v '^Not a sign-off' $(BUILD)/model-records/*.log
+	python3 -m model.records $(BUILD)/model-records tests/cases doc/model_records.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -168,7 +168,9 @@ module ct_cal #(
         end
         COMPARE: begin
           at_least_target <= !above[18];
-          distance <= above[18] ? below : above[17:0];
+          // a saturated count only says fast, so it reads as farthest from the target
+          if (rising_count == '1 || falling_count_held == '1) distance <= '1;
+          else distance <= above[18] ? below : above[17:0];
           state <= DECIDE;
         end
         DECIDE: begin
