@@ -82,5 +82,9 @@ model-records: all
 	  grep -h -v '^Not a sign-off' $(BUILD)/model-records/*.log
 	python3 -m model.records $(BUILD)/model-records tests/cases doc/model_records.rst
 
+# datasheet plots from the last signoff run of cold_tick and the model records, both committed
+plots:
+	python3 doc/plots.py $(BUILD)/signoff/cold_tick/spec/values.csv $(BUILD)/model-records doc
+
 clean:
 	rm -rf $(BUILD)

@@ -8,6 +8,7 @@ ramp's slope at the threshold.
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import interpolate
 
 BITS = 6
 CODES = np.arange(2**BITS)
@@ -47,10 +48,12 @@ class Delays:
     reset_charge: np.ndarray
 
     def at(self, slope):
-        # interpolated in 1/slope, the ramp's time per volt; held flat outside the measured codes
+        # monotone cubic in 1/slope, the ramp's time per volt; held flat outside the measured codes
         order = np.argsort(1 / self.slopes)
         x = (1 / self.slopes)[order]
-        return {name: float(np.interp(1 / slope, x, getattr(self, name)[order])) for name in ("comparator", "swap", "reset_charge")}
+        where = float(np.clip(1 / slope, x[0], x[-1]))
+        return {name: float(interpolate.PchipInterpolator(x, getattr(self, name)[order])(where))
+                for name in ("comparator", "swap", "reset_charge")}
 
     def total(self, slope):
         return sum(self.at(slope).values())

@@ -9,7 +9,9 @@ import sys
 
 import numpy as np
 
-from . import bench, search
+from scipy import optimize
+
+from . import bench, period, search
 
 CORNERS = ("tt", "slow", "fast")
 REFERENCE_ERRORS_PCT = (-5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5)
@@ -37,6 +39,37 @@ def trim_sweep(frequencies):
         errors, codes = search.lock_error_pct(np.asarray(frequencies), bench.NOMINAL, bench.REFERENCE * (1 + error / 100),
                                               bench.WINDOW, bench.TARGET, 50, bench.SEED)
         rows.append((error, bench.worst(errors), sorted(set(codes))))
+    return rows
+
+
+def oscillator(record, base_scale=1.0, bit_scale=1.0):
+    """The model of one corner from its record, with the node's fixed part or the bank's bits scaled."""
+    current = period.Current(np.array(record["current"]["volts"]), np.array(record["current"]["amps"]))
+    nodes = {side: period.Node(np.array(data["volts"]), np.array(data["base_f"]) * base_scale, np.array(data["bits_f"]) * bit_scale)
+             for side, data in record["capacitance"].items()}
+    delays = {side: period.Delays(*(np.array(data[name]) for name in ("slopes", "comparator", "swap", "reset_charge")))
+              for side, data in record["delays"].items()}
+    return period.Oscillator(record["threshold_v"], current, nodes, delays)
+
+
+def largest_step(records, **scales):
+    return max(period.steps_pct(period.frequency(oscillator(record, **scales))).max() for record in records.values())
+
+
+def step_attempts(records):
+    """The bank as built, then the fixed part raised, then the unit cut, each until every step is at most 2.5%."""
+    rows = []
+    for name, key in (("as built", None), ("C0 and wiring raised", "base_scale"), ("unit cut", "bit_scale")):
+        scale = 1.0
+        if key:
+            low, high = (1.0, 3.0) if key == "base_scale" else (0.2, 1.0)
+            scale = optimize.brentq(lambda value: largest_step(records, **{key: value}) - 2.5, low, high, xtol=1e-4)
+        scales = {key: scale} if key else {}
+        slow = period.frequency(oscillator(records["slow"], **scales))
+        fast = period.frequency(oscillator(records["fast"], **scales))
+        steps = [period.steps_pct(period.frequency(oscillator(record, **scales))) for record in records.values()]
+        rows.append((name, f"{scale:.3f}", f"{max(step.max() for step in steps):.2f}", f"{min(step.min() for step in steps):.2f}",
+                     f"{slow[0] / 1e6:.2f}", f"{fast[63] / 1e6:.2f}"))
     return rows
 
 
@@ -70,6 +103,8 @@ def main(folder, cases, document):
         drift_rows += [(corner, f"{temp:g}", f"{supply:g}", f"{amps * 1e6:.3f}", f"{(amps / middle - 1) * 100:+.2f}")
                        for temp, supply, amps in drift]
 
+    attempts = step_attempts(records)
+
     text = f"""Model records
 =============
 
@@ -91,6 +126,15 @@ The search of ct_cal with a {bench.WINDOW}-period window of a {bench.REFERENCE:g
 against 32 MHz.
 
 {table(("corner", "reference %", "worst error %", "codes chosen"), sweep_rows)}
+
+Step size against the bank's sizing
+-----------------------------------
+
+The model of each corner with the node's fixed capacitance (C0 and wiring) or every bit's capacitance
+scaled, until the largest step at any corner is 2.5%. The delays follow the changed slope. Range is the
+model's code 0 at slow (at least 42 MHz) and code 63 at fast (at most 24 MHz).
+
+{table(("bank", "scale", "largest step %", "smallest step %", "code 0 slow MHz", "code 63 fast MHz"), attempts)}
 
 Charging current against temperature and supply
 -----------------------------------------------
