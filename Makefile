@@ -5,7 +5,7 @@ BUILD := build
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist cosim layout picture sim test signoff review mismatch model-records plots clean
+.PHONY: all netlist cosim layout picture sim test signoff review mismatch model-records plots flow clean
 
 all: netlist cosim layout
 
@@ -81,6 +81,10 @@ model-records: all
 	    >$(BUILD)/model-records/$$corner.log 2>&1 & done; wait; \
 	  grep -h -v '^Not a sign-off' $(BUILD)/model-records/*.log
 	python3 -m model.records $(BUILD)/model-records tests/cases doc/model_records.rst
+
+# ct_cal through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 # datasheet plots from the last signoff run of cold_tick and the model records, both committed
 plots:

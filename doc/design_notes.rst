@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and its fix. Attempts on a target that is still
-missed are listed under it. All runs named here were made on the schematic.
+missed are listed under it. Each entry names its runs and whether they were made on the schematic, the
+extracted core or the model.
 
 Period error from the step control
 ----------------------------------
@@ -171,3 +172,41 @@ run: -2.46% at tt, -40 C and 1.62 V, -2.19% at slow and -2.14% at fast. On the s
 loads the worst was -1.91% (fast, 125 C). The tt points at -40 C show most of it as supply sensitivity
 (-2.46% at 1.62 V, -0.78% at 1.8 V, -0.31% at 1.98 V). Its cause has not been analysed yet, and no attempt was
 made in this work, since the row is a stretch row and the hold row it sits under is met at every point.
+
+Latch state in the model's capacitance runs
+-------------------------------------------
+
+The model reads each node's capacitance from an AC run at several bias points, with icharge held by a
+source and the latch steering it to one node. In the first model run at tt (``signoff sim
+signoff/cold_tick.toml model --corner tt``, extracted core) node b read 11 fF at 0.33 V against 653 fF at the
+other points, and the model's code 0 came out 10% fast. With both comparators low the latch is bistable, and a
+10 kohm pull on q did not keep every operating point in the same state. Both latch outputs are now held by
+sources at the levels the latch itself takes, and the model fails its run when a capacitance moves by more
+than 10% along the bias sweep.
+
+Step size of a binary bank
+--------------------------
+
+The model's step row (every step between 0.3% and 2.5% of frequency) is missed at the low codes. A binary
+bank's step at code 0 is about one unit over the node's capacitance, so a bank that reaches both range rows
+cannot hold it. Three attempts, each made on the model of every corner from the model bench's runs on the
+extracted core (``make model-records``, 2026-12-23, tabled in doc/model_records.rst):
+
+1. The bank as built (3.52 um unit, 15.05 um C0): largest step 3.37% (code 0 to 1 at slow), smallest 1.01%.
+   Both range rows are met.
+2. The node's fixed capacitance raised by 1.48 times, which brings the largest step to 2.50%: code 0 at slow
+   falls to 31.5 MHz against at least 42 MHz.
+3. Every unit cut to 0.74 times, which also brings the largest step to 2.50%: code 63 at fast rises to
+   28.2 MHz against at most 24 MHz.
+
+The row stays pending with its best figure (3.37%). A bank meeting both would need about 3.3 to 1 of span in
+steps of at most 2.5%, which a 6-bit binary bank of equal units does not give.
+
+Saturated count in the neighbour check
+--------------------------------------
+
+The logic bench found that ct_cal kept a saturated code at a target near the counters' top (fast curve, a
+62-period window of the 32.768 kHz reference, target 261833): a saturated count reads nearer the target than
+it is, so the neighbour check kept code 0 where code 1 was nearer. A saturated count now reads as farthest
+from the target, and the bench keeps that case beside the plain saturation case. The use target of 62500 is
+far from the top, so the trim benches were not affected.

@@ -111,7 +111,8 @@ window of one period the target is 64.
 ## Build and test
 
 The tools are those of the machine: ngspice 45 (with d_cosim and Verilator), xschem, Magic, Netgen, KLayout,
-Verilator, Icarus and the sky130A kit under `$PDK_ROOT`. Python needs numpy and pytest (`requirements.txt`).
+Verilator, Icarus and the sky130A kit under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest
+(`requirements.txt`).
 
 | command | what it does |
 |---|---|
