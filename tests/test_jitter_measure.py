@@ -9,6 +9,9 @@ KELVIN = 300.15
 
 # a core of 0.6 pF plus 30 fF a code on node a, charged by 40 uA with the white noise of a 10 kohm resistor,
 # and a comparator whose input sees the kT/C noise of 100 kohm on 1 fF
+BANK = "".join(f"bswitch{bit} node_a unit{bit} i = v(node_a, unit{bit})*(v(g{bit}) > 0.9 ? 1 : 1e-12)\n"
+               f"cunit{bit} unit{bit} 0 {30 * 2**bit}f\n" for bit in range(6))
+
 CORE = """\
 .subckt standin_comparator in ref out vdd
 rinput in sampled 100k
@@ -20,24 +23,12 @@ bout out 0 v = v(vdd)/2*(1 + tanh(v(stage)))
 rsteer icharge node_a 1
 cbase node_a 0 0.6p
 rleak node_a 0 1g
-bswitch0 node_a unit0 i = v(node_a, unit0)*(v(g0) > 0.9 ? 1 : 1e-12)
-cunit0 unit0 0 30f
-bswitch1 node_a unit1 i = v(node_a, unit1)*(v(g1) > 0.9 ? 1 : 1e-12)
-cunit1 unit1 0 60f
-bswitch2 node_a unit2 i = v(node_a, unit2)*(v(g2) > 0.9 ? 1 : 1e-12)
-cunit2 unit2 0 120f
-bswitch3 node_a unit3 i = v(node_a, unit3)*(v(g3) > 0.9 ? 1 : 1e-12)
-cunit3 unit3 0 240f
-bswitch4 node_a unit4 i = v(node_a, unit4)*(v(g4) > 0.9 ? 1 : 1e-12)
-cunit4 unit4 0 480f
-bswitch5 node_a unit5 i = v(node_a, unit5)*(v(g5) > 0.9 ? 1 : 1e-12)
-cunit5 unit5 0 960f
-xcomp_a node_a vref set vdd standin_comparator
+{bank}xcomp_a node_a vref set vdd standin_comparator
 rq q 0 1meg
 rqb qb 0 1meg
 rnode_b node_b 0 1meg
 .ends
-"""
+""".replace("{bank}", BANK)
 
 CODE = "(v(g0) + 2*v(g1) + 4*v(g2) + 8*v(g3) + 16*v(g4) + 32*v(g5))/v(vdd)"
 # period 2 (0.6 pF + 30 fF code) 0.45 V / 40 uA
