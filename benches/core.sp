@@ -1,4 +1,4 @@
-cold-tick core at code 0, reference blocks and clock buffer around it
+cold-tick core alone at code 0, fed with ct_ref's currents at the corner
 .include $ROOT/spice/ct_bank.spice
 .include $ROOT/spice/ct_core.spice
 .csparam supply={vdd}
@@ -20,23 +20,29 @@ rgate3 g3 0 1k
 rgate4 g4 0 1k
 rgate5 g5 0 1k
 
-xbias vdd 0 en tail_ota iptat ct_bias
-xota vdd 0 en vref top gate tail_ota ct_ota
-xref vdd 0 en gate top iptat icharge tail_a tail_b ct_ref
+* charging and tail currents as ct_ref gives them at the corner, with a cascoded mirror's output resistance
+icharge vdd icharge {icharge}
+rcharge vdd icharge 10meg
+itail_a vdd tail_a {itail}
+rtail_a vdd tail_a 10meg
+itail_b vdd tail_b {itail}
+rtail_b vdd tail_b 10meg
+
 xcore vdd 0 en vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
-xbuffer vdd 0 clk clk_out ct_outbuf
-cload clk_out 0 100f
+
+* ct_outbuf's input, about 2 fF of gate
+cload clk 0 2f
 
 * latch set and both nodes empty, so the operating point has no metastable latch to settle
 .ic v(xcore.q)={vdd} v(xcore.qb)=0 v(xcore.node_a)=0 v(xcore.node_b)=0
 
 .control
 set num_threads=1
-save clk_out
+save clk
 let half = supply/2
 tran 1n 0.15u
 let periods = 0
-meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
+meas tran periods trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=5
 if periods <= 0
   echo "error: no oscillation"
   quit 1
