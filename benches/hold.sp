@@ -65,7 +65,7 @@ while weight >= 1
     let bit = bit + 1
   end
   let stop = 0.15u + trial*5n
-  tran 1n $&stop
+  tran 0.25n $&stop
   let periods = 0
   meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
   if periods <= 0
@@ -88,7 +88,7 @@ if code = 0
     let bit = bit + 1
   end
   let stop = 0.15u
-  tran 1n $&stop
+  tran 0.25n $&stop
   let periods = 0
   meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
   if periods <= 0
@@ -120,7 +120,7 @@ while bit < 6
   let bit = bit + 1
 end
 let stop = 0.15u + trimmed_code*5n
-tran 1n $&stop
+tran 0.25n $&stop
 let periods = 0
 meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
 if periods <= 0

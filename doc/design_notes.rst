@@ -13,7 +13,7 @@ between 32.44 ns and 33.42 ns for the same circuit, a spread of 3%, and one stra
 four periods). The cause is the default reltol of 1e-3, which lets the comparator's decision instant move by
 up to a nanosecond from cycle to cycle. With reltol 1e-4 the mean period was 33.273 ns at a 1 ns step and
 33.276 ns at a 0.1 ns step, with a cycle-to-cycle spread of 0.01 ns. Every configuration now sets
-reltol=1e-4, and the benches use a 1 ns step, which runs the whole circuit at about 14 s of CPU for each
+reltol=1e-4, and the benches use a 1 ns step (the hold deck 0.25 ns, see Drift on the extracted core), which runs the whole circuit at about 14 s of CPU for each
 microsecond at tt. The default step of 20 ps had cost 84 s for each microsecond.
 
 Code 0 below 42 MHz at slow
@@ -167,11 +167,40 @@ supply, so mismatch matters where it is not trimmed: the carry steps, the duty c
 Drift on the extracted core
 ---------------------------
 
-The drift stretch row (within ±1.5% of the trimmed frequency) is missed on the extracted core in the final CI
-run: -2.46% at tt, -40 C and 1.62 V, -2.19% at slow and -2.14% at fast. On the schematic with estimated wire
-loads the worst was -1.91% (fast, 125 C). The tt points at -40 C show most of it as supply sensitivity
-(-2.46% at 1.62 V, -0.78% at 1.8 V, -0.31% at 1.98 V). Its cause has not been analysed yet, and no attempt was
-made in this work, since the row is a stretch row and the hold row it sits under is met at every point.
+The drift stretch row (within ±1.5% of the trimmed frequency at each of the hold row's nine points) was missed
+on the extracted core in the issue-6 CI run: -2.46% at tt, -40 C and 1.62 V, -2.19% at slow and -2.14% at
+fast. The runs below are ``signoff sim ... hold --samples 0`` on the extracted core (other blocks from their
+schematics), made on 2026-12-23 in scratch clones; none of the design changes was adopted.
+
+Time step. The hold deck ran its transients at a 1 ns step. At tt, -40 C and 1.62 V the same deck gives drift
+-2.46% at 1 ns, -1.67% at 0.25 ns, -1.68% at 0.1 ns and -1.71% at 0.05 ns (error_pct -2.50%, -1.93%, -2.06%),
+so the 1 ns step overstated the miss by about 0.8% at that point; at fast and 125 C the fine step gives
+-2.19/-2.00/-2.13% at 1.62/1.8/1.98 V. Cause: the step error depends on the operating point, so it does not
+cancel against the trim at 27 C and 1.8 V. Fix: benches/hold.sp runs at 0.25 ns, which costs about 13% more
+CPU (43 s against 38 s a point). The range deck at 0.25 ns gives code 0 at slow 43.43 MHz (43.14 at 1 ns) and
+code 63 at fast 23.37 MHz (23.37), so it keeps the 1 ns step.
+
+Diagnosis (model bench with ``--at``, fast, 1.8 V, 27 C against 125 C). The whole circuit falls 1.2% at code
+0, 2.0% at code 42 and 1.8% at code 63. The comparator and latch term at code 63 grows from 4.2 ns to 5.2 ns
+while the charge term shrinks by 0.3 ns: the delay on a slow ramp lengthens at hot on the fast corner, and
+does not depend on supply. At tt, -40 C (1 ns step), the fall from 1.8 V to 1.62 V split into the charging
+copy (-0.37%), the comparator tail copy (-0.15%) and the core (-0.43%).
+
+Attempts, each against the base at the same step:
+
+1. ct_bias cascodes M12 and M13 as nfet_01v8_lvt, for headroom at 1.62 V and -40 C. Drift at tt, -40 C,
+   1.62 V: -2.08% (base -2.46%) at 1 ns; with the 0.25 ns step, worst at tt -1.51% (base -1.67%) and at
+   fast, 125 C -2.15% (base -2.19%).
+2. ct_ref string follower M6 at L 2 um (W 40 um), for the reference's supply rejection: -2.24% at tt,
+   -40 C, 1.62 V, 1 ns step.
+3. ct_ref PTAT share M2 W 3 to 2 um: tt, -40 C, 1.62 V -1.21% but 125 C, 1.62 V -1.91% (1 ns step), and
+   the current falls 6%, which costs range_code0 at slow.
+4. Attempt 1 with M2 W 2.8 um and R1 L 70.5 um (current kept within 0.3%), 0.25 ns step: every tt point met
+   (worst -1.30%), slow worst -1.59% (-40 C, 1.62 V), fast worst -2.42% (125 C, 1.98 V).
+
+The fast corner's fall at 125 C, from the comparator's delay on a slow ramp, is left by all four, and
+attempts 3 and 4 deepen it. Best figure: the base design at the 0.25 ns step (see signoff/pending for the
+run). The row stays a missed stretch row.
 
 Latch state in the model's capacitance runs
 -------------------------------------------
@@ -210,3 +239,32 @@ The logic bench found that ct_cal kept a saturated code at a target near the cou
 it is, so the neighbour check kept code 0 where code 1 was nearer. A saturated count now reads as farthest
 from the target, and the bench keeps that case beside the plain saturation case. The use target of 62500 is
 far from the top, so the trim benches were not affected.
+
+Period jitter
+-------------
+
+The jitter stretch row (at most 20 ps RMS) is missed. The jitter bench's estimate on the extracted core
+(``signoff sim signoff/cold_tick.toml jitter --corner C``, 2026-12-23) is 30.3 ps at tt, 24.4 ps at slow and
+56.8 ps at fast. The comparators give 23.4, 14.1 and 53.6 ps of it and the charging current 19.2, 19.9 and
+18.8 ps. At fast the first stage of each comparator has a gain of only 4.6 to its second stage (12.6 at tt,
+19.6 at slow), so the noise of the short pfet pull-ups (L = 0.15 um) refers back to the input almost whole.
+Of the charging current's noise, the res_high_po string gives 1.6%, the res_generic_po head 0.3% and the bank
+switches 1.2% at tt. The poly resistors carry no flicker noise in the kit's models, so their share is thermal
+only.
+
+Three attempts, each run at its corners with the jitter bench:
+
+1. ct_ref's mirror copies at L = 2 um instead of 1 um, with the follower's sink widened to 4 um to keep its
+   share (extracted core): 27.5 ps at tt, 19.3 ps at slow, 54.9 ps at fast. The current's part falls to
+   14.3, 13.2 and 15.1 ps, and the comparators' part is unchanged.
+2. The comparator's pull-ups M6, M8 and M9 at L = 1 um instead of 0.15 um. The comparator is drawn, so this
+   was run with ``--schematic`` against a schematic baseline of 39.4 ps at tt and 76.2 ps at fast: 23.2 ps at
+   tt and 30.4 ps at fast, with the first stage's gain raised to 52 and 26.
+3. Both (schematic): 19.4 ps at tt, 17.6 ps at slow and 28.4 ps at fast. The longer pull-ups slow the
+   comparator, and code 0 at slow falls from 57.23 to 54.39 MHz on the schematic (range bench,
+   ``--schematic``). The same 5% on the extracted core would take code 0 at slow from 43.14 MHz to about
+   41 MHz, below range_code0's 42 MHz.
+
+None is adopted. The first alone leaves tt and fast missed and would move every current-dependent row, and
+the third would need C0 and the unit resized and the core redrawn to keep range_code0. The row stays pending
+with its best figure, 28.4 ps at fast on the schematic with both changes.
