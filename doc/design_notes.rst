@@ -268,3 +268,15 @@ Three attempts, each run at its corners with the jitter bench:
 None is adopted. The first alone leaves tt and fast missed and would move every current-dependent row, and
 the third would need C0 and the unit resized and the core redrawn to keep range_code0. The row stays pending
 with its best figure, 28.4 ps at fast on the schematic with both changes.
+
+Model fault with no figure at slow
+----------------------------------
+
+In the first fresh-clone CI run of the model fault (bankdrv_bits_crossed, 2026-12-23), the model bench's
+whole-circuit run at slow gave no frequency at code 21, so the bench exited 1 and signoff took the agreement
+row as giving no value rather than failing: the fault was not counted as caught. Cause: each code ran only
+0.15 us plus 5 ns a code, sized for the code's own period, and code 21 with two bits crossed runs as code 37
+(18.79 MHz at slow), whose fifth rising edge falls after the end. Fix: every code runs as long as code 63
+needs (0.465 us). The fault then gives agreement 32.06% at slow, and the unfaulted bench gives the same
+figures as before (code 21 at slow 24.70 MHz), since the same edges are measured (``signoff sim ... model
+--corner slow``, 2026-12-23).

@@ -120,10 +120,14 @@ save xcore.node_a xcore.node_b xcore.q vref
 
 
 def whole_circuit(header, netlist, root, codes):
-    """The whole circuit on transistors, clk_out's frequency at each code over three periods."""
+    """The whole circuit on transistors, clk_out's frequency at each code over three periods.
+
+    Every code runs as long as code 63 needs, so that a code that behaves as a slower one still gives a figure.
+    """
+    stop = 0.15e-6 + 63 * 5e-9
     runs = "".join(f"""
 let code = {code}
-{_set_code("vcode")}tran 1n {0.15e-6 + code * 5e-9:.4g}
+{_set_code("vcode")}tran 1n {stop:.4g}
 meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
 let mhz = 3/periods/1e6
 echo "frequency {code} $&mhz"
