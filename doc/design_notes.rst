@@ -199,8 +199,9 @@ Attempts, each against the base at the same step:
    (worst -1.30%), slow worst -1.59% (-40 C, 1.62 V), fast worst -2.42% (125 C, 1.98 V).
 
 The fast corner's fall at 125 C, from the comparator's delay on a slow ramp, is left by all four, and
-attempts 3 and 4 deepen it. Best figure: the base design at the 0.25 ns step (see signoff/pending for the
-run). The row stays a missed stretch row.
+attempts 3 and 4 deepen it. The best at the points run is attempt 1 (fast, 125 C, 1.62 V: -2.15% against
+-2.19%; its slow corner was not run); it was not adopted, since it leaves the row missed. In the final CI run
+(0.25 ns step, base design) the worst is -2.19% at fast, 125 C, 1.62 V. The row stays a missed stretch row.
 
 Latch state in the model's capacitance runs
 -------------------------------------------

@@ -153,13 +153,21 @@ extracted in the same run.
      - the [[fault]] entries
      - ota_miller_on_diode (Miller capacitor on the mirror's diode side) turns stability to fail at every
        corner (-57, -55 and -58 degrees). bank_unit_on_wrong_bit (one bit-4 unit on bit 3's gate line) fails
-       LVS. The model fault and the logic fault are not built yet.
+       LVS. bankdrv_bits_crossed (the drivers of bits 4 and 5 crossed in ct_bankdrv, where the model's gate
+       lines and the whole circuit's code part) turns agreement to fail at 31.6%, 32.1% and 30.3% at tt, slow
+       and fast, and logic_tie_inverted turns logic_bench to one failure (the tie case). All four were caught
+       in the fresh-clone CI run of commit e814f50 (2026-12-23). The first such run, on commit b51f950, did
+       not count the model fault: its whole-circuit run at slow ended before code 21 (running as 37) gave a
+       figure, so the row gave no value; every code now runs as long as code 63 needs (design notes).
    * - D3
      - A logic bench that reads the model's curves from the same run finds none on a fresh clone.
      - breaks CI
      - The logic bench stands alone on committed cases written by ``make model-records``.
-     - logic_bench (not built yet)
-     - Not run. The logic bench is not built yet.
+     - logic_bench
+     - Met. tests/logic/ct_cal_tb.sv reads only the committed curves in tests/cases/, written by ``make
+       model-records`` (2026-12-23) from the model bench run once at each corner, each file naming that run,
+       and a hand-made tie curve. In the fresh-clone CI run of commit e814f50, logic_bench gave 0 failures in 13 cases and
+       logic_reset 0 unknown outputs.
    * - D4
      - Extraction adds load that the schematic lacks, so code 0 at slow falls and the step at the trim code
        grows.
