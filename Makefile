@@ -5,7 +5,7 @@ BUILD := build
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist cosim layout picture sim test signoff review mismatch model-records plots flow clean
+.PHONY: all netlist cosim layout picture python sim test signoff review mismatch model-records plots flow clean
 
 all: netlist cosim layout
 
@@ -43,10 +43,15 @@ $(BUILD)/cosim/ct_cal_cosim.so: rtl/ct_cal_cosim.sv rtl/ct_cal.sv
 	cd $(BUILD)/cosim && ngspice -b vlnggen $(abspath rtl/ct_cal.sv) ct_cal_cosim.v >vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen: no $@, see $(BUILD)/cosim/vlnggen.log"; exit 1; }
 
-sim: all
+# the Python packages that the model and the tests import, installed where missing
+python:
+	@python3 -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || \
+	  python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+sim: all python
 	signoff sim signoff/cold_tick.toml trim --corner tt
 
-test: all
+test: all python
 	python3 -m pytest -q tests
 
 signoff: all
