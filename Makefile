@@ -13,15 +13,17 @@ netlist: $(NETLISTS)
 
 cosim: $(BUILD)/cosim/ct_cal_cosim.so
 
-layout: $(BUILD)/layout/ct_core.gds
+LAYOUT_CELLS := ct_core
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
-# magic writes its .mag files beside the GDS, so it runs inside build/layout
+# each block's script runs in Magic in a folder of its own under build/layout, where Magic writes its .mag
+# files, and writes the block's GDS beside that folder
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-$(BUILD)/layout/ct_core.gds: layout/ct_core.tcl
-	@mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/*.mag $@
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ct_core.tcl) </dev/null >magic.log 2>&1
-	@test -f $@ || { echo "magic: no $@, see $(BUILD)/layout/magic.log"; exit 1; }
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(BUILD)/layout/$*
+	rm -f $(BUILD)/layout/$*/*.mag $@
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
+	@test -f $@ || { echo "magic: no $@, see $(BUILD)/layout/$*/magic.log"; exit 1; }
 
 # the layout picture in doc/ is committed; this remakes it from the GDS
 picture: layout

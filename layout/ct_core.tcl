@@ -1,29 +1,5 @@
 drc off
-
-# shapes, in microns
-proc area {x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc tag {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-}
-
-proc pin {name layer x0 y0 x1 y1 {index ""}} {
-    tag $name $layer $x0 $y0 $x1 $y1
-    port make {*}$index
-}
-
+source [file join [file dirname [info script]] draw.tcl]
 
 # bank
 namespace eval ct_bank {
@@ -280,7 +256,7 @@ proc ct_bank::draw_bank {} {
 # via onto a channel track, widening the track to reach it
 proc ct_comp_reach {spanName net x y} {
     upvar $spanName span
-    core_via 1 $x $y
+    via 1 $x $y
     lassign [dict get $span $net] low high
     dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
@@ -389,7 +365,7 @@ proc ct_comp_draw {} {
     rect locali 0.54 [expr {$bottom + 0.02}] 0.71 [expr {$top - 0.02}]
     rect viali 0.54 [expr {$bottom + 0.1}] 0.71 [expr {$top - 0.1}]
     rect metal1 0.51 [expr {$bottom + 0.07}] 0.74 [expr {$tail + 0.16}]
-    core_via 1 0.625 $tail
+    via 1 0.625 $tail
     foreach {name x input drain} {
         XM2a 2.0 inn right
         XM1a 3.9 inp left
@@ -402,14 +378,14 @@ proc ct_comp_draw {} {
         foreach side {-1 1} {
             set source [expr {$x + $side * 0.64}]
             rect metal1 [expr {$source - 0.115}] $top [expr {$source + 0.115}] $tail
-            core_via 1 $source $tail
+            via 1 $source $tail
         }
 
         rect locali [expr {$x - 0.495}] [expr {$top + 0.235}] [expr {$x + 0.495}] [expr {$top + 0.405}]
         rect viali [expr {$x - 0.085}] [expr {$top + 0.235}] [expr {$x + 0.085}] [expr {$top + 0.405}]
         set y [dict get $gate $input]
         rect metal1 [expr {$x - 0.13}] [expr {$top + 0.175}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        core_via 1 $x $y
+        via 1 $x $y
 
         set y [dict get $track $drain]
         rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $bottom
@@ -745,62 +721,6 @@ proc ct_timing {{side ""}} {
 }
 
 # core
-# one via between two metals at (x, y), with its landing pads
-proc core_via {lower x y} {
-    switch $lower {
-        1 {
-            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
-            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        }
-        2 {
-            rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-            rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        }
-        3 {
-            rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-            rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        }
-    }
-}
-
-proc core_stack {low high x y} {
-    for {set metal $low} {$metal < $high} {incr metal} {
-        core_via $metal $x $y
-    }
-}
-
-# wires of width w, horizontal at y or vertical at x, running half a width past each end so that corners fill
-proc core_hwire {layer y x0 x1 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
-}
-
-proc core_vwire {layer x y0 y1 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
-}
-
-# width of a drawn cell whose lower left corner is at the origin
-proc width {cell} {
-    load $cell
-    select top cell
-    set right [lindex [box values] 2]
-    return [expr {round($right * [cif scale out] * 1000) / 1000.0}]
-}
-
-# a cell with its lower left corner at (x, y), or mirrored left to right with its lower right corner there
-proc core_place {cell x y {mirrored 0}} {
-    set at [list [format %.3fum $x] [format %.3fum $y]]
-    if {$mirrored} {
-        getcell $cell h child 0 0 parent {*}$at
-    } else {
-        getcell $cell child 0 0 parent {*}$at
-    }
-}
-
 proc core_draw {} {
     ct_bank::draw_bank
     ct_comp_draw
@@ -814,74 +734,74 @@ proc core_draw {} {
     set half 25.0
     set latch_y 3.0
     set timing_y 18.0
-    core_place ct_bank [expr {-$half - 2.0 - $bank_w}] 0
-    core_place ct_bank [expr {$half + 2.0 + $bank_w}] 0 1
-    core_place ct_comp [expr {-$half}] 0
-    core_place ct_comp $half 0 1
-    core_place ct_latch -8.005 $latch_y
-    core_place ct_timing [expr {-4.84 - $timing_w}] $timing_y
-    core_place ct_timing [expr {4.84 + $timing_w}] $timing_y 1
+    place_cell ct_bank [expr {-$half - 2.0 - $bank_w}] 0
+    place_cell ct_bank [expr {$half + 2.0 + $bank_w}] 0 1
+    place_cell ct_comp [expr {-$half}] 0
+    place_cell ct_comp $half 0 1
+    place_cell ct_latch -8.005 $latch_y
+    place_cell ct_timing [expr {-4.84 - $timing_w}] $timing_y
+    place_cell ct_timing [expr {4.84 + $timing_w}] $timing_y 1
 
     # both sides alike; s is -1 on the a side and +1 on the b side
     foreach side {a b} s {-1 1} {
         # node: bank bar, comparator input and timing cell, on metal4
         set y 13.2
-        core_hwire metal2 $y [expr {$s * 24.6}] [expr {$s * 26.4}]
-        core_stack 2 4 [expr {$s * 26.2}] $y
-        core_hwire metal4 $y [expr {$s * 4.0}] [expr {$s * 27.6}] 0.6
-        core_via 3 [expr {$s * 27.5}] $y
+        hwire metal2 $y [expr {$s * 24.6}] [expr {$s * 26.4}]
+        stack 2 4 [expr {$s * 26.2}] $y
+        hwire metal4 $y [expr {$s * 4.0}] [expr {$s * 27.6}] 0.6
+        via 3 [expr {$s * 27.5}] $y
         set y [expr {$timing_y + 1.73}]
-        core_hwire metal2 $y [expr {$s * 4.84}] [expr {$s * 4.1}] 0.4
-        core_stack 2 4 [expr {$s * 4.3}] $y
-        core_vwire metal4 [expr {$s * 4.3}] 13.2 $y 0.6
+        hwire metal2 $y [expr {$s * 4.84}] [expr {$s * 4.1}] 0.4
+        stack 2 4 [expr {$s * 4.3}] $y
+        vwire metal4 [expr {$s * 4.3}] 13.2 $y 0.6
         tag node_$side metal4 [expr {$s * 4.3 - 0.3}] 15.5 [expr {$s * 4.3 + 0.3}] 16.0
 
         # reference and tail
-        core_hwire metal2 12.2 [expr {$s * 24.6}] [expr {$s * 25.8}]
-        core_via 2 [expr {$s * 25.6}] 12.2
+        hwire metal2 12.2 [expr {$s * 24.6}] [expr {$s * 25.8}]
+        via 2 [expr {$s * 25.6}] 12.2
         pin tail_$side metal2 [expr {min($s * 24.6, $s * 25.2)}] 12.55 [expr {max($s * 24.6, $s * 25.2)}] 12.85 \
             [expr {$side eq "a" ? 6 : 7}]
 
         # comparator output to the latch input beside it, set on the a side at 5.0, reset on the b side at 6.4
         set into [expr {$side eq "a" ? 2.85 : -2.85}]
         set y [expr {$side eq "a" ? 5.0 : 6.4}]
-        core_hwire metal2 6.4 [expr {$s * 10.5}] [expr {$s * 9.9}]
-        core_via 2 [expr {$s * 10.1}] 6.4
-        core_vwire metal3 [expr {$s * 10.1}] 6.4 $y
-        core_hwire metal3 $y [expr {$s * 10.1}] $into
-        core_via 2 $into $y
+        hwire metal2 6.4 [expr {$s * 10.5}] [expr {$s * 9.9}]
+        via 2 [expr {$s * 10.1}] 6.4
+        vwire metal3 [expr {$s * 10.1}] 6.4 $y
+        hwire metal3 $y [expr {$s * 10.1}] $into
+        via 2 $into $y
 
         # latch outputs to the timing cells: reset crosses over to the far side, steer stays on its own
         set steer_pin [expr {$s * 6.065}]
         set steer_track [expr {$s * 3.6}]
-        core_vwire metal2 $steer_pin [expr {$latch_y + 11.0}] 16.95
-        core_hwire metal2 16.8 $steer_pin $steer_track
-        core_via 2 $steer_track 16.8
-        core_vwire metal3 $steer_track 16.8 [expr {$timing_y + 2.6}]
-        core_via 2 $steer_track [expr {$timing_y + 2.6}]
-        core_hwire metal2 [expr {$timing_y + 2.6}] [expr {$s * 4.84}] $steer_track
+        vwire metal2 $steer_pin [expr {$latch_y + 11.0}] 16.95
+        hwire metal2 16.8 $steer_pin $steer_track
+        via 2 $steer_track 16.8
+        vwire metal3 $steer_track 16.8 [expr {$timing_y + 2.6}]
+        via 2 $steer_track [expr {$timing_y + 2.6}]
+        hwire metal2 [expr {$timing_y + 2.6}] [expr {$s * 4.84}] $steer_track
     }
 
     # reset_a leaves the latch on the b side, reset_b on the a side
-    core_vwire metal2 4.475 [expr {$latch_y + 11.0}] 15.2
-    core_via 2 4.475 15.0
-    core_hwire metal3 15.0 4.475 -2.8
-    core_vwire metal3 -2.8 15.0 [expr {$timing_y + 0.9}]
-    core_via 2 -2.8 [expr {$timing_y + 0.9}]
-    core_hwire metal2 [expr {$timing_y + 0.9}] -4.84 -2.6
-    core_vwire metal2 -4.475 [expr {$latch_y + 11.0}] 16.15
-    core_hwire metal2 16.0 -4.475 2.95
-    core_via 2 2.8 16.0
-    core_vwire metal3 2.8 16.0 [expr {$timing_y + 0.9}]
-    core_via 2 2.8 [expr {$timing_y + 0.9}]
-    core_hwire metal2 [expr {$timing_y + 0.9}] 4.84 2.6
+    vwire metal2 4.475 [expr {$latch_y + 11.0}] 15.2
+    via 2 4.475 15.0
+    hwire metal3 15.0 4.475 -2.8
+    vwire metal3 -2.8 15.0 [expr {$timing_y + 0.9}]
+    via 2 -2.8 [expr {$timing_y + 0.9}]
+    hwire metal2 [expr {$timing_y + 0.9}] -4.84 -2.6
+    vwire metal2 -4.475 [expr {$latch_y + 11.0}] 16.15
+    hwire metal2 16.0 -4.475 2.95
+    via 2 2.8 16.0
+    vwire metal3 2.8 16.0 [expr {$timing_y + 0.9}]
+    via 2 2.8 [expr {$timing_y + 0.9}]
+    hwire metal2 [expr {$timing_y + 0.9}] 4.84 2.6
 
     # reference across both comparators
-    core_hwire metal3 12.2 -25.6 25.6
+    hwire metal3 12.2 -25.6 25.6
     pin vref metal3 -0.5 12.05 0.5 12.35 4
 
     # charging current across the channel
-    core_hwire metal2 [expr {$timing_y + 3.2}] -4.84 4.84
+    hwire metal2 [expr {$timing_y + 3.2}] -4.84 4.84
     pin icharge metal2 -0.5 [expr {$timing_y + 3.05}] 0.5 [expr {$timing_y + 3.35}] 5
 
     # enable, latch state and clock
@@ -902,31 +822,31 @@ proc core_draw {} {
     foreach x {-7.0 7.0} {
         rect metal1 [expr {$x - 0.5}] 0.48 [expr {$x + 0.5}] [expr {$latch_y + 0.48}]
     }
-    core_hwire metal2 [expr {$timing_y + 0.35}] -4.84 4.84 0.36
-    core_stack 2 4 -1.5 [expr {$timing_y + 0.35}]
-    core_vwire metal4 -1.5 0.24 [expr {$timing_y + 0.35}] 0.6
-    core_stack 1 4 -1.5 0.24
+    hwire metal2 [expr {$timing_y + 0.35}] -4.84 4.84 0.36
+    stack 2 4 -1.5 [expr {$timing_y + 0.35}]
+    vwire metal4 -1.5 0.24 [expr {$timing_y + 0.35}] 0.6
+    stack 1 4 -1.5 0.24
 
     # gate lines below the banks
     foreach {bank_x s} [list $left 1 $right -1] {
         set x [expr {$bank_x + $s * 0.19}]
-        core_vwire metal2 $x -0.75 0.5
-        core_via 1 $x -0.75
+        vwire metal2 $x -0.75 0.5
+        via 1 $x -0.75
         for {set bit 0} {$bit < 6} {incr bit} {
             set x [expr {$bank_x + $s * (0.69 + 0.5 * $bit)}]
             set y [expr {-1.8 - 0.6 * $bit}]
-            core_vwire metal2 $x $y 0.5
-            core_via 1 $x $y
+            vwire metal2 $x $y 0.5
+            via 1 $x $y
         }
     }
     for {set bit 0} {$bit < 6} {incr bit} {
         set y [expr {-1.8 - 0.6 * $bit}]
-        core_hwire metal1 $y $left $right 0.32
+        hwire metal1 $y $left $right 0.32
         pin g$bit metal1 -0.5 [expr {$y - 0.16}] 0.5 [expr {$y + 0.16}] [expr {8 + $bit}]
     }
 }
 
 core_draw
 load ct_core
-gds write ct_core.gds
+gds write ../ct_core.gds
 quit -noprompt

@@ -1,0 +1,79 @@
+# shapes, in microns
+proc area {x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc tag {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+}
+
+proc pin {name layer x0 y0 x1 y1 {index ""}} {
+    tag $name $layer $x0 $y0 $x1 $y1
+    port make {*}$index
+}
+
+# one via between two metals at (x, y), with its landing pads
+proc via {lower x y} {
+    switch $lower {
+        1 {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        2 {
+            rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
+        3 {
+            rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+proc stack {low high x y} {
+    for {set metal $low} {$metal < $high} {incr metal} {
+        via $metal $x $y
+    }
+}
+
+# wires of width w, horizontal at y or vertical at x, running half a width past each end so that corners fill
+proc hwire {layer y x0 x1 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y0 y1 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
+}
+
+# width of a drawn cell whose lower left corner is at the origin
+proc width {cell} {
+    load $cell
+    select top cell
+    set right [lindex [box values] 2]
+    return [expr {round($right * [cif scale out] * 1000) / 1000.0}]
+}
+
+# a cell with its lower left corner at (x, y), or mirrored left to right with its lower right corner there
+proc place_cell {cell x y {mirrored 0}} {
+    set at [list [format %.3fum $x] [format %.3fum $y]]
+    if {$mirrored} {
+        getcell $cell h child 0 0 parent {*}$at
+    } else {
+        getcell $cell child 0 0 parent {*}$at
+    }
+}
