@@ -6,7 +6,8 @@ rvref vrefs vref 1k
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xbias vdd 0 en tail iptat ct_bias
 xota vdd 0 en vref top gate tail ct_ota
-xref vdd 0 en gate top iptat icharge tail_a tail_b ct_ref
+xref vdd 0 en gate top iptat icharge tail_a tail_b pg sfo ready ct_ref
+xbreak pg sfo sky130_fd_pr__res_generic_po w=1 l=1
 * charging load: nfet switch into 0.3 v
 xsw icharge vdd ld 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4
 vld ld 0 0.3

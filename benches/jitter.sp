@@ -28,8 +28,9 @@ rgate5 g5_source g5 1k
 
 xbias vdd 0 en tail_ota iptat ct_bias
 xota vdd 0 en vref top gate tail_ota ct_ota
-xref vdd 0 en gate top iptat icharge tail_a tail_b ct_ref
-xcore vdd 0 en vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
+xref vdd 0 en gate top iptat icharge tail_a tail_b pg sfo ready ct_ref
+xbreak pg sfo sky130_fd_pr__res_generic_po w=1 l=1
+xcore vdd 0 ready vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
 
 * holds for the small-signal runs, open while the core oscillates
 * the latch is held with node a charging, because near the trip point the operating point can settle
@@ -208,7 +209,7 @@ destroy all
 * charging current noise, weighted over one node's charging time and over both nodes' in turn
 * sin^2 is replaced by its mean of one half past the first null, where the log grid would alias it
 alter vnode dc=$&middle
-noise v(current) vnode dec 20 1k 100g 1
+noise v(current) vnode dec 20 1k 100g
 setplot noise1
 let count = length(frequency)
 let frequency_real = real(frequency)
@@ -220,14 +221,6 @@ let below = phase lt pi
 let kernel_period = 4*charging^2*(below*(sin(phase)/phase)^2 + (1 - below)/(2*phase^2))*frequency_real*ln(10)/20
 let charge_total_half = mean(onoise_spectrum^2*kernel_half)*count
 
-* string resistors of ct_ref
-let density = onoise_r.xref.xr1.rbody^2 + onoise_r.xref.xr1.rhead^2
-let charge_high_po = mean(density*kernel_period)*count
-let density = onoise_r.xref.xr2.rsky130_fd_pr__res_generic_po^2
-let charge_generic_po = mean(density*kernel_period)*count
-let density = onoise_r.xref.xr1.rbody_1overf^2 + onoise_r.xref.xr1.rhead_1overf^2
-let density = density + onoise_r.xref.xr2.rsky130_fd_pr__res_generic_po_1overf^2
-let charge_poly_flicker = mean(density*kernel_period)*count
 destroy all
 
 * the same with every bank unit off; the difference is the switches' noise, which is each node's own,
@@ -252,9 +245,6 @@ let rms_ps = sqrt(comp_ps^2 + current_ps^2)
 let comp_input_uv = comparator_noise*1e6
 let switch_ps = sqrt(abs(charge_switch))/current_middle*1e12
 let switch_share_pct = 100*charge_switch/(charge_shared + charge_switch)
-let high_po_share_pct = 100*charge_high_po/(charge_shared + charge_switch)
-let generic_po_share_pct = 100*charge_generic_po/(charge_shared + charge_switch)
-let poly_flicker_share_pct = 100*charge_poly_flicker/(charge_shared + charge_switch)
 let period_ns = period*1e9
 echo "trim_code = $&code"
 echo "period_ns = $&period_ns"
@@ -266,9 +256,6 @@ echo "comp_gain = $&gain"
 echo "comp_input_uv = $&comp_input_uv"
 echo "switch_ps = $&switch_ps"
 echo "switch_share_pct = $&switch_share_pct"
-echo "high_po_share_pct = $&high_po_share_pct"
-echo "generic_po_share_pct = $&generic_po_share_pct"
-echo "poly_flicker_share_pct = $&poly_flicker_share_pct"
 rusage time
 .endc
 .end

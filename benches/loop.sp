@@ -1,7 +1,7 @@
 stability of the current reference, ota loop and mirror regulation loop
 * loop a: tian injection between the ota output and the follower gate
-* loop b: tian injection at the common pfet gate of ct_ref; the cell's break resistor r3
-* (sfo to pg) is opened with alter and replaced by the injection source here
+* loop b: tian injection at the common pfet gate of ct_ref, between its ports sfo and pg, where the
+* macro closes the loop through its break resistor
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vvref vrefs 0 0.45
@@ -9,11 +9,11 @@ rvref vrefs vref 1k
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xbias vdd 0 en tail iptat ct_bias
 xota vdd 0 en vref top oo tail ct_ota
-xref vdd 0 en gate top iptat icharge tail_a tail_b ct_ref
+xref vdd 0 en gate top iptat icharge tail_a tail_b pg sfo ready ct_ref
 via gate oo dc 0 ac 0
 iia 0 gate dc 0 ac 0
-vib xref.pg xref.sfo dc 0 ac 0
-iib 0 xref.pg dc 0 ac 0
+vib pg sfo dc 0 ac 0
+iib 0 pg dc 0 ac 0
 * charging load: nfet switch into 0.3 v
 xsw icharge vdd ld 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4
 vld ld 0 0.3
@@ -60,11 +60,10 @@ echo "ota_loop_unity_mhz = $&fum"
 echo "phase_margin_deg = $&pm"
 * loop b
 alter iia acmag=0
-alter @r.xref.xr3.rsky130_fd_pr__res_generic_po[resistance]=1e12
 alter vib acmag=1
 ac dec 20 1 10g
-let va3 = v(xref.sfo)
-let vb3 = v(xref.pg)
+let va3 = v(sfo)
+let vb3 = v(pg)
 alter vib acmag=0
 alter iib acmag=1
 ac dec 20 1 10g
@@ -73,12 +72,10 @@ let tv = -ac3.va3/ac3.vb3
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-let rb = 0
-let rb = @r.xref.xr3.rsky130_fd_pr__res_generic_po[resistance]
 let pm = -999
 let ph0 = tph[0]
 echo "mirror_loop_dc_phase_deg = $&ph0"
-if rb > 1e9 & abs(ph0) < 45
+if abs(ph0) < 45
   meas ac fub when tdb=0 fall=1
   meas ac phub find tph at=fub
   if phub > 0

@@ -7,13 +7,34 @@ xdecouple1 vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * current reference
 xbias vdd vss en tail_ota iptat ct_bias
 xota vdd vss en vref top gate tail_ota ct_ota
-xref vdd vss en gate top iptat icharge tail_a tail_b ct_ref
+xref vdd vss en gate top iptat icharge tail_a tail_b pg sfo ready ct_ref
+
+* the mirror's regulation loop closes here, where the stability bench breaks it
+xbreak pg sfo sky130_fd_pr__res_generic_po w=1 l=1
 
 * bank drive
 xdrive vdd vss code0 code1 code2 code3 code4 code5 g0 g1 g2 g3 g4 g5 ct_bankdrv
 
-* oscillator core and clock buffer
-xcore vdd vss en vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
+* oscillator core and clock buffer; the latch runs once the reference is ready
+xcore vdd vss ready vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
 xbuffer vdd vss clk clk_out ct_outbuf
+
+* estimated wiring between the blocks until the macro is assembled, about 0.1 fF/um of met2
+cwire_tail_ota tail_ota vss 10f
+cwire_iptat iptat vss 10f
+cwire_top top vss 10f
+cwire_gate gate vss 15f
+cwire_pg pg vss 5f
+cwire_icharge icharge vss 20f
+cwire_tail_a tail_a vss 20f
+cwire_tail_b tail_b vss 20f
+cwire_ready ready vss 15f
+cwire_clk clk vss 15f
+cwire_g0 g0 vss 20f
+cwire_g1 g1 vss 20f
+cwire_g2 g2 vss 20f
+cwire_g3 g3 vss 20f
+cwire_g4 g4 vss 20f
+cwire_g5 g5 vss 20f
 
 .ends

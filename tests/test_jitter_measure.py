@@ -35,20 +35,11 @@ CODE = "(v(g0) + 2*v(g1) + 4*v(g2) + 8*v(g3) + 16*v(g4) + 32*v(g5))/v(vdd)"
 CLOCK = integrating_clock("clk", "v(vdd)", f"1/(2*(0.6p + 30f*{CODE})*0.45/40u)")
 
 REFERENCE = """\
-.subckt standin_resistor a b
-rbody a m 1k
-rhead m b 1k
-.ends
-.subckt standin_generic a b
-rsky130_fd_pr__res_generic_po a b 1k
-.ends
 .subckt standin_reference vdd icharge
 ibias vdd icharge 40u
 vsense sense 0 0
 rnoise sense 0 10k
 fnoise vdd icharge vsense 1
-xr1 quiet 0 standin_resistor
-xr2 quiet 0 standin_generic
 .ends
 """
 
@@ -61,6 +52,7 @@ def standins(noisy_current=True):
         "xdecouple0": "cdecouple vref 0 2p",
         "xdecouple1": "* one decoupling capacitor",
         "xref": reference + "xref vdd icharge standin_reference",
+        "xbreak": "* no break resistor",
         "xcore": CORE + "xcore vdd 0 en vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 core_clk standin_core\n" + CLOCK,
     }
 
@@ -83,7 +75,6 @@ def test_jitter_known_noise(tmp_path):
     assert figures["comp_ps"] == [pytest.approx(comparator, rel=0.05)], log
     assert figures["current_ps"] == [pytest.approx(current, rel=0.1)], log
     assert figures["rms_ps"] == [pytest.approx(math.hypot(comparator, current), rel=0.1)]
-    assert figures["high_po_share_pct"] == [pytest.approx(0, abs=0.1)]
 
 
 def test_jitter_without_current_noise(tmp_path):

@@ -23,7 +23,7 @@ def stand_ins(ota, mirror, mirror_inverts=True):
         ".subckt ct_ota vdd vss en inp inn out tail",
         two_pole("a", "inp inn", "out", *ota),
         ".ends",
-        ".subckt ct_ref vdd vss en gate top iptat icharge tail_a tail_b",
+        ".subckt ct_ref vdd vss en gate top iptat icharge tail_a tail_b pg sfo ready",
         "efollower top vss gate vss 1",
         "cgate gate vss 10f",
         "cpg pg vss 10f",
@@ -31,7 +31,7 @@ def stand_ins(ota, mirror, mirror_inverts=True):
         "rtail_a vdd tail_a 10k",
         "rtail_b vdd tail_b 10k",
         two_pole("b", "pg vss", "sfo", *mirror, invert=mirror_inverts),
-        "xr3 sfo pg sky130_fd_pr__res_generic_po w=1 l=1",
+        "rready ready vss 1k",
         ".ends"]) + "\n"
 
 

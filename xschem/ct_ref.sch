@@ -13,6 +13,9 @@ C {devices/ipin.sym} 40 -300 0 0 {name=p6 lab=iptat}
 C {devices/opin.sym} 40 -280 0 0 {name=p7 lab=icharge}
 C {devices/opin.sym} 40 -260 0 0 {name=p8 lab=tail_a}
 C {devices/opin.sym} 40 -240 0 0 {name=p9 lab=tail_b}
+C {devices/iopin.sym} 40 -220 0 0 {name=p10 lab=pg}
+C {devices/iopin.sym} 40 -200 0 0 {name=p11 lab=sfo}
+C {devices/opin.sym} 40 -180 0 0 {name=p12 lab=ready}
 T {enable inverter} 180 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M_inv_p L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -112,14 +115,10 @@ C {devices/lab_pin.sym} 1870 130 0 1 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1830 160 0 0 {name=l43 lab=drain}
 C {devices/lab_pin.sym} 1870 190 0 1 {name=l44 lab=sfo}
 C {devices/lab_pin.sym} 1870 160 0 1 {name=l45 lab=vss}
-T {loop break point for the stability bench} 180 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 200 420 0 0 {name=R3 W=1 L=1 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 390 0 1 {name=l46 lab=sfo}
-C {devices/lab_pin.sym} 200 450 0 1 {name=l47 lab=pg}
-T {regulation loop dominant pole} 510 350 0 0 0.2 0.2 {}
+T {regulation loop dominant pole, to vdd so the mirror holds its vsg under ripple} 510 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 530 420 0 0 {name=C1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 530 390 0 1 {name=l48 lab=drain}
-C {devices/lab_pin.sym} 530 450 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 530 450 0 1 {name=l49 lab=vdd}
 T {off: mirror gates high} 840 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 860 420 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -174,3 +173,124 @@ C {devices/lab_pin.sym} 550 710 0 1 {name=l70 lab=tail_b}
 C {devices/lab_pin.sym} 510 680 0 0 {name=l71 lab=pg}
 C {devices/lab_pin.sym} 550 650 0 1 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 550 680 0 1 {name=l73 lab=vdd}
+T {swing limit: gate held near drain while the mirror is off} 180 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l74 lab=gate}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l75 lab=gate}
+C {devices/lab_pin.sym} 220 730 0 1 {name=l76 lab=drain}
+C {devices/lab_pin.sym} 220 700 0 1 {name=l77 lab=vss}
+T {ready: quarter copy of the reference device} 510 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 530 700 0 0 {name=M16 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 550 670 0 1 {name=l78 lab=vdd}
+C {devices/lab_pin.sym} 510 700 0 0 {name=l79 lab=pg}
+C {devices/lab_pin.sym} 550 730 0 1 {name=l80 lab=sense}
+C {devices/lab_pin.sym} 550 700 0 1 {name=l81 lab=vdd}
+T {ready: twice the ptat share, absent vref never trips} 840 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 700 0 0 {name=M17 L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 670 0 1 {name=l82 lab=sense}
+C {devices/lab_pin.sym} 840 700 0 0 {name=l83 lab=iptat}
+C {devices/lab_pin.sym} 880 730 0 1 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 880 700 0 1 {name=l85 lab=vss}
+T {ready: held low while off} 1170 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1190 700 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1210 670 0 1 {name=l86 lab=sense}
+C {devices/lab_pin.sym} 1170 700 0 0 {name=l87 lab=enb}
+C {devices/lab_pin.sym} 1210 730 0 1 {name=l88 lab=vss}
+C {devices/lab_pin.sym} 1210 700 0 1 {name=l89 lab=vss}
+T {ready: sense inverter} 1500 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 700 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 670 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1500 700 0 0 {name=l91 lab=sense}
+C {devices/lab_pin.sym} 1540 730 0 1 {name=l92 lab=senseb}
+C {devices/lab_pin.sym} 1540 700 0 1 {name=l93 lab=vdd}
+T {ready: sense inverter} 1830 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 700 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 670 0 1 {name=l94 lab=senseb}
+C {devices/lab_pin.sym} 1830 700 0 0 {name=l95 lab=sense}
+C {devices/lab_pin.sym} 1870 730 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 1870 700 0 1 {name=l97 lab=vss}
+T {delay: about 1 ua, a copy of the reference} 180 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M23 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l99 lab=pg}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l100 lab=charge}
+C {devices/lab_pin.sym} 220 1000 0 1 {name=l101 lab=vdd}
+T {delay: charges once sensed} 510 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 530 1000 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 550 970 0 1 {name=l102 lab=charge}
+C {devices/lab_pin.sym} 510 1000 0 0 {name=l103 lab=senseb}
+C {devices/lab_pin.sym} 550 1030 0 1 {name=l104 lab=delay}
+C {devices/lab_pin.sym} 550 1000 0 1 {name=l105 lab=vdd}
+T {delay: cleared until sensed} 840 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 1000 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 970 0 1 {name=l106 lab=delay}
+C {devices/lab_pin.sym} 840 1000 0 0 {name=l107 lab=senseb}
+C {devices/lab_pin.sym} 880 1030 0 1 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 880 1000 0 1 {name=l109 lab=vss}
+T {delay: 0.8 pf, about 0.4 us past the overshoot of the reference} 1170 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1190 1000 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1190 970 0 1 {name=l110 lab=delay}
+C {devices/lab_pin.sym} 1190 1030 0 1 {name=l111 lab=vss}
+T {ready: output inverter} 1500 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 1000 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 970 0 1 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 1500 1000 0 0 {name=l113 lab=delay}
+C {devices/lab_pin.sym} 1540 1030 0 1 {name=l114 lab=readyb}
+C {devices/lab_pin.sym} 1540 1000 0 1 {name=l115 lab=vdd}
+T {ready: output inverter} 1830 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 1000 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 970 0 1 {name=l116 lab=readyb}
+C {devices/lab_pin.sym} 1830 1000 0 0 {name=l117 lab=delay}
+C {devices/lab_pin.sym} 1870 1030 0 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1870 1000 0 1 {name=l119 lab=vss}
+T {ready: output inverter} 180 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1270 0 1 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} 180 1300 0 0 {name=l121 lab=readyb}
+C {devices/lab_pin.sym} 220 1330 0 1 {name=l122 lab=ready}
+C {devices/lab_pin.sym} 220 1300 0 1 {name=l123 lab=vdd}
+T {ready: output inverter} 510 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 530 1300 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 550 1270 0 1 {name=l124 lab=ready}
+C {devices/lab_pin.sym} 510 1300 0 0 {name=l125 lab=readyb}
+C {devices/lab_pin.sym} 550 1330 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 550 1300 0 1 {name=l127 lab=vss}
