@@ -1,4 +1,4 @@
-cold-tick start-up from an enable step, a supply ramp with en high, and a late vref
+cold-tick start-up from an enable step, a supply ramp with en high, a late vref, and no vref
 .include $ROOT/spice/ct_bank.spice
 .include $ROOT/spice/ct_core.spice
 .include $ROOT/spice/ct_bankdrv.spice
@@ -22,46 +22,36 @@ cload clk_out 0 100f
 .control
 set num_threads=1
 save clk_out
-let high = 0.9*supply
-let event = 200n
-let edge = 0
-let steady = 0
-let time = 0
 
-* One circuit runs the three cases in turn. Three copies in one run took about three times as long,
-* because every copy's edges set the step of all of them.
-* start is the second full-swing rising edge after the event, and the twentieth must follow
-let case = 0
-while case < 3
-  if case = 1
-    echo "case: supply ramp from 200 ns over 100 ns, en tied high"
+* One circuit runs the cases in turn, each written for benches/clock_measure.py with its event time and
+* threshold. Copies of the circuit in one run took about three times as long, because every copy's edges
+* set the step of all of them.
+let event = 200n
+let half = supply/2
+let index = 0
+foreach case enable ramp late_vref no_vref
+  if index = 1
     alter @vsupply[pulse] = [ 0 $&supply 200n 100n 1n 10u 20u ]
     alter @venable[pulse] = [ 0 $&supply 200n 100n 1n 10u 20u ]
     let event = 200n
   end
-  if case = 2
-    echo "case: vref arriving at 500 ns, after vdd and en"
+  if index = 2
     alter @vsupply[pulse] = [ $&supply $&supply 0 1n 1n 10u 20u ]
     alter @venable[pulse] = [ $&supply $&supply 0 1n 1n 10u 20u ]
     alter @vreference[pulse] = [ 0 0.45 500n 100n 1n 10u 20u ]
     let event = 500n
   end
-  if case = 0
-    echo "case: enable step at 200 ns"
+  if index = 3
+    alter @venable[pulse] = [ 0 $&supply 200n 0.2n 1n 10u 20u ]
+    alter @vreference[pulse] = [ 0 0 0 1n 1n 10u 20u ]
+    let event = 200n
   end
   tran 1n 3u
-  let edge = 0
-  let steady = 0
-  meas tran edge when v(clk_out)=$&high rise=2 td=$&event
-  meas tran steady when v(clk_out)=$&high rise=20 td=$&event
-  if steady <= 0
-    echo "error: no steady oscillation"
-    quit 1
-  end
-  let time = (edge - event)*1e6
-  echo "time_us = $&time"
+  let event_s = v(clk_out)*0 + event
+  let level = v(clk_out)*0 + half
+  wrdata startup_{$case}.txt v(clk_out) event_s level
   destroy all
-  let case = case + 1
+  let index = index + 1
 end
 .endc
 .end

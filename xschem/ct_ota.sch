@@ -4,127 +4,199 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 40 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 40 -380 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 40 -360 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} 40 -340 0 0 {name=p4 lab=inp}
-C {devices/ipin.sym} 40 -320 0 0 {name=p5 lab=inn}
-C {devices/opin.sym} 40 -300 0 0 {name=p6 lab=out}
-C {devices/ipin.sym} 40 -280 0 0 {name=p7 lab=tail}
-T {enable inverter} 180 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M_inv_p L=0.15 W=0.42 nf=1 mult=1
+C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 40 220 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 60 -140 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} 640 -300 0 1 {name=p4 lab=inp}
+C {devices/ipin.sym} 260 -300 0 0 {name=p5 lab=inn}
+C {devices/opin.sym} 1300 -160 0 0 {name=p6 lab=out}
+C {devices/ipin.sym} 300 -440 0 0 {name=p7 lab=tail}
+C {devices/lab_pin.sym} 220 -140 0 1 {name=l1 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 440 -370 0 1 {name=l2 sig_type=std_logic lab=cs}
+C {devices/lab_pin.sym} 360 -220 0 1 {name=l3 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 960 -80 0 0 {name=l4 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 1060 -80 0 0 {name=l5 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 920 -440 0 0 {name=l6 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 740 -350 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -230 0 1 {name=l8 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 760 -305 0 1 {name=l9 sig_type=std_logic lab=cz}
+C {devices/lab_pin.sym} 1160 -80 0 0 {name=l10 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/pfet_01v8.sym} 140 -400 0 0 {name=M_inv_p L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l1 lab=enb}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l2 lab=en}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 lab=vdd}
-T {enable inverter} 510 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 530 -100 0 0 {name=M_inv_n L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 140 120 0 0 {name=M_inv_n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 550 -130 0 1 {name=l5 lab=enb}
-C {devices/lab_pin.sym} 510 -100 0 0 {name=l6 lab=en}
-C {devices/lab_pin.sym} 550 -70 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 550 -100 0 1 {name=l8 lab=vss}
-T {tail, about 2 bias units, short for less gate load} 840 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -100 0 0 {name=M1 L=4 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -440 0 0 {name=M1 L=4 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 -70 0 1 {name=l9 lab=cs}
-C {devices/lab_pin.sym} 840 -100 0 0 {name=l10 lab=tail}
-C {devices/lab_pin.sym} 880 -130 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 880 -100 0 1 {name=l12 lab=vdd}
-T {input pair, well on source} 1170 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1190 -100 0 0 {name=M2 L=1 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -300 0 1 {name=M2 L=1 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1210 -70 0 1 {name=l13 lab=o1}
-C {devices/lab_pin.sym} 1170 -100 0 0 {name=l14 lab=inp}
-C {devices/lab_pin.sym} 1210 -130 0 1 {name=l15 lab=cs}
-C {devices/lab_pin.sym} 1210 -100 0 1 {name=l16 lab=cs}
-T {input pair, well on source} 1500 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 -100 0 0 {name=M3 L=1 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -300 0 0 {name=M3 L=1 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1540 -70 0 1 {name=l17 lab=o2}
-C {devices/lab_pin.sym} 1500 -100 0 0 {name=l18 lab=inn}
-C {devices/lab_pin.sym} 1540 -130 0 1 {name=l19 lab=cs}
-C {devices/lab_pin.sym} 1540 -100 0 1 {name=l20 lab=cs}
-T {load diode, lvt leaves the pair vds at ff} 1830 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1850 -100 0 0 {name=M4 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -160 0 1 {name=M4 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1870 -130 0 1 {name=l21 lab=o2}
-C {devices/lab_pin.sym} 1830 -100 0 0 {name=l22 lab=o2}
-C {devices/lab_pin.sym} 1870 -70 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1870 -100 0 1 {name=l24 lab=vss}
-T {load mirror} 180 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 160 0 0 {name=M5 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -160 0 0 {name=M5 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l25 lab=o1}
-C {devices/lab_pin.sym} 180 160 0 0 {name=l26 lab=o2}
-C {devices/lab_pin.sym} 220 190 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 220 160 0 1 {name=l28 lab=vss}
-T {second stage, 3 units of the load} 510 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 530 160 0 0 {name=M6 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -80 0 0 {name=M6 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 550 130 0 1 {name=l29 lab=out}
-C {devices/lab_pin.sym} 510 160 0 0 {name=l30 lab=o1}
-C {devices/lab_pin.sym} 550 190 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 550 160 0 1 {name=l32 lab=vss}
-T {second stage unit} 840 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 160 0 0 {name=M9 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -80 0 0 {name=M9 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 130 0 1 {name=l33 lab=out}
-C {devices/lab_pin.sym} 840 160 0 0 {name=l34 lab=o1}
-C {devices/lab_pin.sym} 880 190 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 880 160 0 1 {name=l36 lab=vss}
-T {second stage unit} 1170 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1190 160 0 0 {name=M10 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -80 0 0 {name=M10 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1210 130 0 1 {name=l37 lab=out}
-C {devices/lab_pin.sym} 1170 160 0 0 {name=l38 lab=o1}
-C {devices/lab_pin.sym} 1210 190 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 1210 160 0 1 {name=l40 lab=vss}
-T {second stage source, about 3 bias units} 1500 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 160 0 0 {name=M7 L=4 W=12 nf=3 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -440 0 0 {name=M7 L=4 W=12 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1540 190 0 1 {name=l41 lab=out}
-C {devices/lab_pin.sym} 1500 160 0 0 {name=l42 lab=tail}
-C {devices/lab_pin.sym} 1540 130 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 1540 160 0 1 {name=l44 lab=vdd}
-T {nulling resistor} 1830 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1850 160 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1850 130 0 1 {name=l45 lab=out}
-C {devices/lab_pin.sym} 1850 190 0 1 {name=l46 lab=cz}
-C {devices/lab_pin.sym} 1830 160 0 0 {name=l47 lab=vss}
-T {miller capacitor} 180 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 420 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 390 0 1 {name=l48 lab=cz}
-C {devices/lab_pin.sym} 200 450 0 1 {name=l49 lab=o1}
-T {off: out low, follower off} 510 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 530 420 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/res_high_po.sym} 760 -350 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -260 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -80 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 550 390 0 1 {name=l50 lab=out}
-C {devices/lab_pin.sym} 510 420 0 0 {name=l51 lab=enb}
-C {devices/lab_pin.sym} 550 450 0 1 {name=l52 lab=vss}
-C {devices/lab_pin.sym} 550 420 0 1 {name=l53 lab=vss}
+N 160 -400 180 -400 {}
+N 180 -400 180 -430 {}
+N 180 -430 160 -430 {}
+N 160 120 180 120 {}
+N 180 120 180 150 {}
+N 180 150 160 150 {}
+N 160 -430 160 -600 {}
+N 160 150 160 220 {}
+N 120 -400 120 -140 {}
+N 120 -140 120 120 {}
+N 60 -140 120 -140 {}
+N 160 -370 160 -140 {}
+N 160 -140 160 90 {}
+N 160 -140 220 -140 {}
+N 440 -440 460 -440 {}
+N 460 -440 460 -470 {}
+N 460 -470 440 -470 {}
+N 440 -470 440 -600 {}
+N 300 -440 400 -440 {}
+N 440 -410 440 -370 {}
+N 360 -370 440 -370 {}
+N 440 -370 520 -370 {}
+N 520 -300 500 -300 {}
+N 500 -300 500 -330 {}
+N 500 -330 520 -330 {}
+N 360 -300 380 -300 {}
+N 380 -300 380 -330 {}
+N 380 -330 360 -330 {}
+N 360 -370 360 -330 {}
+N 520 -370 520 -330 {}
+N 260 -300 320 -300 {}
+N 560 -300 640 -300 {}
+N 360 -160 340 -160 {}
+N 340 -160 340 -130 {}
+N 340 -130 360 -130 {}
+N 520 -160 540 -160 {}
+N 540 -160 540 -130 {}
+N 540 -130 520 -130 {}
+N 400 -160 440 -160 {}
+N 440 -160 480 -160 {}
+N 440 -160 440 -220 {}
+N 360 -220 440 -220 {}
+N 360 -270 360 -220 {}
+N 360 -220 360 -190 {}
+N 520 -270 520 -230 {}
+N 520 -230 520 -190 {}
+N 360 -130 360 220 {}
+N 520 -130 520 220 {}
+N 900 -80 920 -80 {}
+N 920 -80 920 -50 {}
+N 920 -50 900 -50 {}
+N 900 -110 900 -160 {}
+N 900 -50 900 220 {}
+N 1000 -80 1020 -80 {}
+N 1020 -80 1020 -50 {}
+N 1020 -50 1000 -50 {}
+N 1000 -110 1000 -160 {}
+N 1000 -50 1000 220 {}
+N 1100 -80 1120 -80 {}
+N 1120 -80 1120 -50 {}
+N 1120 -50 1100 -50 {}
+N 1100 -110 1100 -160 {}
+N 1100 -50 1100 220 {}
+N 960 -440 980 -440 {}
+N 980 -440 980 -470 {}
+N 980 -470 960 -470 {}
+N 960 -470 960 -600 {}
+N 960 -410 960 -380 {}
+N 960 -380 960 -160 {}
+N 900 -160 960 -160 {}
+N 960 -160 1000 -160 {}
+N 1000 -160 1100 -160 {}
+N 1100 -160 1200 -160 {}
+N 1200 -160 1300 -160 {}
+N 520 -230 640 -230 {}
+N 640 -230 760 -230 {}
+N 760 -230 840 -230 {}
+N 840 -230 840 -80 {}
+N 840 -80 860 -80 {}
+N 760 -290 760 -305 {}
+N 760 -305 760 -320 {}
+N 760 -380 960 -380 {}
+N 1200 -80 1220 -80 {}
+N 1220 -80 1220 -50 {}
+N 1220 -50 1200 -50 {}
+N 1200 -160 1200 -110 {}
+N 1200 -50 1200 220 {}
+N 40 -600 160 -600 {}
+N 160 -600 440 -600 {}
+N 440 -600 960 -600 {}
+N 40 220 160 220 {}
+N 160 220 360 220 {}
+N 360 220 520 220 {}
+N 520 220 900 220 {}
+N 900 220 1000 220 {}
+N 1000 220 1100 220 {}
+N 1100 220 1200 220 {}
+T {ct_ota: two-stage Miller OTA} 40 -800 0 0 0.5 0.5 {}
+T {enable} 40 -700 0 0 0.4 0.4 {}
+T {first stage} 300 -700 0 0 0.4 0.4 {}
+T {Miller compensation} 640 -700 0 0 0.4 0.4 {}
+T {second stage} 880 -700 0 0 0.4 0.4 {}
+T {disable} 1160 -700 0 0 0.4 0.4 {}
+T {minimum inverter,
+drives XM8 only} 190 -420 0 0 0.2 0.2 {}
+T {tail, W 8 L 4: about two units
+of ct_bias diode current,
+short for less load on tail} 470 -580 0 0 0.2 0.2 {}
+T {input pair,
+W 4 L 1 each,
+well on the sources;
+offset drift moves
+the string} 170 -250 0 0 0.2 0.2 {}
+T {load mirror,
+W 4 L 2, lvt:
+leaves the pair
+its vds at ff} 372 -100 0 0 0.2 0.2 {}
+T {source, W 12 L 4:
+about three bias units} 990 -540 0 0 0.2 0.2 {}
+T {XM6, XM9, XM10: three units
+of the load device, each at
+the load current, so o1 sits
+at o2 in balance} 600 -60 0 0 0.2 0.2 {}
+T {nulling resistor R1, W 1 L 30,
+in series with C1} 570 -490 0 0 0.2 0.2 {}
+T {Miller capacitor C1, 16 x 16 um,
+sets the unity-gain frequency} 570 -210 0 0 0.2 0.2 {}
+T {off: out low,
+follower off} 1240 -80 0 0 0.2 0.2 {}

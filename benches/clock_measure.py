@@ -1,0 +1,125 @@
+"""Periods of clk_out written by the startup and supply ripple decks, and their figures.
+
+Each deck writes one file per case with wrdata: time, clk_out, and columns that carry the case's event time
+and the measurement's threshold, so that the deck alone holds the stimulus.
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+STARTUP_TOLERANCE = 0.04
+SETTLED_PERIODS = 8
+SETTLED_SPREAD = 0.01
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_case(path):
+    """Time, clk_out, event time and threshold from one wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] < 6:
+        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not a waveform")
+    time, clock, event, level = data[:, 0], data[:, 1], data[0, 3], data[0, 5]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path} is not a waveform in time order")
+    return time, clock, event, level
+
+
+def rising_edges(time, voltage, level):
+    """Times at which the voltage rises through the level, interpolated between samples."""
+    above = voltage > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def crossings(time, voltage, level):
+    """Number of crossings of the level in either direction."""
+    above = voltage > level
+    return int(np.count_nonzero(above[:-1] != above[1:]))
+
+
+def settled_period(edges):
+    """Mean of the last periods of the run."""
+    periods = np.diff(edges)
+    if len(periods) < 2 * SETTLED_PERIODS:
+        raise MeasureError(f"only {len(periods)} periods, too few to settle")
+    last = periods[-SETTLED_PERIODS:]
+    if np.max(np.abs(last / np.mean(last) - 1)) > SETTLED_SPREAD:
+        raise MeasureError("the clock has not settled by the end of the run")
+    return float(np.mean(last))
+
+
+def startup(edges, event):
+    """Start-up time after the event, and the largest frequency excess over the settled clock in percent.
+
+    The start-up time runs from the event to the rising edge after which every period lies within 4% of
+    the settled period.
+    """
+    edges = edges[edges > event]
+    settled = settled_period(edges)
+    periods = np.diff(edges)
+    outside = np.nonzero(np.abs(periods / settled - 1) > STARTUP_TOLERANCE)[0]
+    start = edges[outside[-1] + 1] if len(outside) else edges[0]
+    overspeed = (settled / periods.min() - 1) * 100
+    return start - event, overspeed
+
+
+def deviation(edges, event):
+    """Smallest and largest period after the event against the mean period before it, in percent."""
+    before = np.diff(edges[edges < event])
+    after = np.diff(edges[edges > event])
+    if len(before) < SETTLED_PERIODS or len(after) < SETTLED_PERIODS:
+        raise MeasureError(f"{len(before)} periods before and {len(after)} after the event, too few")
+    settled = np.mean(before[-SETTLED_PERIODS:])
+    return (after.min() / settled - 1) * 100, (after.max() / settled - 1) * 100
+
+
+def startup_figures(folder):
+    """Figures of the startup deck: time and overspeed for each case with vref, edges for the case without."""
+    figures = []
+    for name in ("enable", "ramp", "late_vref"):
+        time, clock, event, level = read_case(folder / f"startup_{name}.txt")
+        start, overspeed = startup(rising_edges(time, clock, level), event)
+        figures += [("time_us", start * 1e6), ("overspeed_pct", overspeed)]
+    time, clock, event, level = read_case(folder / "startup_no_vref.txt")
+    figures.append(("no_vref_edges", crossings(time[time > event], clock[time > event], level)))
+    return figures
+
+
+def ripple_figures(folder):
+    """Figures of the supply ripple deck: smallest and largest period against the settled one, each case."""
+    figures = []
+    for name in ("ripple_3mhz", "ripple_20mhz", "step_up", "step_down"):
+        time, clock, event, level = read_case(folder / f"ripple_{name}.txt")
+        shortest, longest = deviation(rising_edges(time, clock, level), event)
+        figures += [("period_error_pct", shortest), ("period_error_pct", longest)]
+    return figures
+
+
+def main(argv):
+    measures = {"startup": startup_figures, "ripple": ripple_figures}
+    if len(argv) != 2 or argv[1] not in measures:
+        print(f"usage: {argv[0]} {'|'.join(measures)}", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measures[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
