@@ -13,7 +13,7 @@ netlist: $(NETLISTS)
 
 cosim: $(BUILD)/cosim/ct_cal_cosim.so
 
-LAYOUT_CELLS := ct_core
+LAYOUT_CELLS := ct_core ct_ota ct_outbuf
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
 # each block's script runs in Magic in a folder of its own under build/layout, where Magic writes its .mag
@@ -24,6 +24,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $(BUILD)/layout/$*/*.mag $@
 	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
 	@test -f $@ || { echo "magic: no $@, see $(BUILD)/layout/$*/magic.log"; exit 1; }
+$(BUILD)/layout/ct_core.gds: layout/ct_bank.tcl layout/ct_comp.tcl layout/ct_latch.tcl layout/ct_timing.tcl
 
 # the layout picture in doc/ is committed; this remakes it from the GDS
 picture: layout
@@ -64,6 +65,7 @@ REVIEW_RUNS := dr_headroom:slow dr_headroom:tt_low dr_headroom:fast_low \
   dr_mirror_temp:tt dr_mirror_temp:slow dr_mirror_temp:fast \
   dr_supply:tt dr_supply:slow dr_supply:fast \
   dr_comp_delay:tt dr_comp_delay:slow dr_comp_delay:fast dr_comp_delay:fast_low \
+  dr_string_noise:tt dr_string_noise:slow dr_string_noise:fast \
   power:slow power:fast_low power:slow_passives_low power:fast_passives_high
 
 review: all
