@@ -13,7 +13,7 @@ netlist: $(NETLISTS)
 
 cosim: $(BUILD)/cosim/ct_cal_cosim.so
 
-LAYOUT_CELLS := ct_core ct_ota ct_outbuf
+LAYOUT_CELLS := ct_core ct_bias ct_ota ct_ref ct_outbuf
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
 # each block's script runs in Magic in a folder of its own under build/layout, where Magic writes its .mag
@@ -26,9 +26,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -f $@ || { echo "magic: no $@, see $(BUILD)/layout/$*/magic.log"; exit 1; }
 $(BUILD)/layout/ct_core.gds: layout/ct_bank.tcl layout/ct_comp.tcl layout/ct_latch.tcl layout/ct_timing.tcl
 
-# the layout picture in doc/ is committed; this remakes it from the GDS
+# the layout pictures in doc/ are committed; this remakes them from the GDS, the core alone and every drawn
+# block side by side
+comma := ,
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/ct_core.gds -rd png=doc/ct_core.png
+	klayout -zz -r layout/picture.py -rd png=doc/blocks.png \
+	  -rd gds=$(subst $(eval) ,$(comma),$(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS)))
 
 # xschem needs a writable home of its own; runs that start together can fail without undo_type memory
 $(BUILD)/netlist/%.spice: xschem/%.sch

@@ -19,22 +19,23 @@ xdrive vdd vss code0 code1 code2 code3 code4 code5 g0 g1 g2 g3 g4 g5 ct_bankdrv
 xcore vdd vss ready vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
 xbuffer vdd vss clk clk_out ct_outbuf
 
-* estimated wiring between the blocks until the macro is assembled, about 0.1 fF/um of met2
+* estimated wiring between the blocks until the macro is assembled: about 100 um of met2 a net at
+* 0.1 fF/um, and half that for pg, whose two ports sit side by side
 cwire_tail_ota tail_ota vss 10f
 cwire_iptat iptat vss 10f
 cwire_top top vss 10f
-cwire_gate gate vss 15f
+cwire_gate gate vss 10f
 cwire_pg pg vss 5f
-cwire_icharge icharge vss 20f
-cwire_tail_a tail_a vss 20f
-cwire_tail_b tail_b vss 20f
-cwire_ready ready vss 15f
-cwire_clk clk vss 15f
-cwire_g0 g0 vss 20f
-cwire_g1 g1 vss 20f
-cwire_g2 g2 vss 20f
-cwire_g3 g3 vss 20f
-cwire_g4 g4 vss 20f
-cwire_g5 g5 vss 20f
+cwire_icharge icharge vss 10f
+cwire_tail_a tail_a vss 10f
+cwire_tail_b tail_b vss 10f
+cwire_ready ready vss 10f
+cwire_clk clk vss 10f
+cwire_g0 g0 vss 10f
+cwire_g1 g1 vss 10f
+cwire_g2 g2 vss 10f
+cwire_g3 g3 vss 10f
+cwire_g4 g4 vss 10f
+cwire_g5 g5 vss 10f
 
 .ends
