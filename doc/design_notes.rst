@@ -281,3 +281,108 @@ row as giving no value rather than failing: the fault was not counted as caught.
 needs (0.465 us). The fault then gives agreement 32.06% at slow, and the unfaulted bench gives the same
 figures as before (code 21 at slow 24.70 MHz), since the same edges are measured (``signoff sim ... model
 --corner slow``, 2026-12-23).
+
+Over-speed at start
+-------------------
+
+After an enable step the first periods ran far above the settled frequency: 80.1, 119.2 and 85.0 MHz against
+31.6 MHz settled at fast and code 38, with every period within 10% only from the eighth on. The start-up row
+passed, because it took the second full-swing edge as the start. The runs were transients of the enable step
+on decks built from the startup bench's run folder, with the extracted core and the other blocks from their
+schematics, on 2026-12-23. Three causes were found in turn.
+
+1. While the mirror is still off, ct_ota sees ``top`` at 0 V and drives the follower's gate to 1.97 V. When
+   the mirror's gate comes down, the follower passes its full current and ``top`` overshoots to 0.92 V. An
+   nfet (M15 of ct_ref) from the gate to the mirror's regulated drain now limits the gate to one threshold
+   above that drain while the mirror is off. It is off in operation, where the gate sits within 0.35 V of the
+   drain at every corner. The gate then peaked at 1.52 V and ``top`` at 0.67 V.
+2. The mirror's gate falls slowly on the large gate area of its four copies and overshoots its operating
+   point, because the regulation loop cannot act while the follower takes every microampere. The latch is
+   therefore held until the reference is ready. A quarter copy of the reference device (M16) is set against
+   twice the PTAT share (M17), so that ready cannot rise with vref absent, where the mirror carries the PTAT
+   share alone. Its rising edge then charges 0.8 pF (C2) from a small copy of the mirror current, which
+   delays ready by about 0.4 us past the overshoot. The latch's enable in ct_core is this ready signal.
+3. ct_bias's start-up kick ran on until iptat reached two to four times its settled value (peak +211%,
+   +262% and +102% at tt, slow and fast, ct_bias alone with ct_ref's input diode as its load), and iptat
+   then fell back over about a microsecond, so the PTAT share kept the clock up to 12% fast long after the
+   string had settled. A quarter copy of the mirror current (M15 to M17 of ct_bias) now stops the kick as soon
+   as the pfet mirror conducts. iptat then rises to its settled value with at most +1% at tt and fast, and
+   +12% (enable step) and +19% (supply ramp) at slow (ct_bias alone, extracted).
+
+With all three, the first period after every start-up case was within 0.2% of the settled frequency at tt,
+slow and fast, and the clock settled within 4% in at most 1.17 us (slow, enable step). With vref held at
+0 V, ready stays low and clk_out stays still. The sign-off figures are the startup and startup_overspeed
+rows.
+
+Approach of ct_bias to its settled current
+------------------------------------------
+
+Without overshoot, ct_bias's current approaches its settled value slowly: the pfet mirror's devices (L 8 um
+for the PTAT copies' matching and supply rejection) put about 4 pF on tail_ota. On ct_bias alone
+(``signoff run signoff/ct_bias.toml``, extracted, 2026-12-23), iptat came within 5% of its settled value after
+1.08 us at tt and 1.24 us at slow with the first start-up circuit, which overshot by up to +275%, and after
+1.28 to 1.75 us with the kill, which reaches half the settled current within 0.39 us and overshoots by +19%
+at most (slow, supply ramp). The plan gave ct_bias and the OTA 1 us to settle. Halving L and W of the three
+mirror devices brought the first circuit to 0.57 us at tt and 0.66 us at slow, but moved iptat by 12% at tt
+and with it the temperature compensation of the whole hold row, and it quarters the PTAT copies' gate area,
+so it was not adopted. ct_bias's own row holds its start from zero (iptat at half its settled value within
+1 us), and the macro's settling is judged where it
+matters, by the start-up row (every period within 4% of the settled one within 2 us) and the overspeed row.
+
+Hold under mismatch
+-------------------
+
+With ten fixed seeds at fast, 1.62 V and 125 C, the hold error on the extracted core (other blocks from
+their schematics) had a mean of -2.12% and a sigma of 0.99%, so mean - 3 sigma was -5.09% against the
+specification's -4% (``signoff sim`` of the hold bench with ``--samples 10``, 2026-12-23). The trim takes out
+every offset at 27 C and 1.8 V, so the spread comes from what moves between the trim point and the hold
+point. To find it, the same run was made on the schematic with mismatch switched off in all cells but the
+named ones, by a local ``.param MC_MM_SWITCH=0`` in the others' subcircuits (scratch configurations, not
+kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch in
+     - sigma of the drift from the trimmed frequency
+     - mean - 3 sigma of the hold error
+   * - every cell
+     - 0.83%
+     - -4.70%
+   * - both comparators
+     - 0.78%
+     - -5.01%
+   * - comparators' first stage (pair, clamps, cross-coupled pair)
+     - 0.35%
+     -
+   * - comparators' second stage (trip-point stage and inverter)
+     - 0.45%
+     -
+   * - ct_ref
+     - 0.17%
+     - -2.92%
+   * - ct_bias and ct_ota
+     - 0.12%
+     - -2.71%
+
+The comparators set the spread. Their offset at the trip point moves with temperature, most of it from the
+small second-stage devices (nfet_01v8_lvt at L 0.35 um, pfet pull-ups at L 0.15 um) whose mismatch the first
+stage's gain, only 4.6 at fast, barely divides down. The beta multiplier and the OTA pair matter little, since
+their offsets are trimmed out and stay nearly constant over temperature. Attempts, each on the schematic at
+fast, 1.62 V and 125 C with mismatch in every cell:
+
+1. First stage at four times the gate area (pair W 32 um, clamps and cross-coupled pair at twice W and L):
+   mean - 3 sigma -6.27% and a drift sigma of 1.03%, worse than the base. Its cause was not analysed.
+2. Second stage at four times the gate area (XM5, XM7, XM10, XM15 to XM17 at twice W and L, the pfets
+   XM6, XM8 and XM9 at twice W and L): -3.55% at fast and +2.83% at slow, so the row would be met, but the
+   comparator's delay at slow grows from 1.78 ns to 2.54 ns (``dr_comp_delay``) and code 0 at slow falls
+   from 56.49 to 52.39 MHz on the schematic. On the extracted core that is about 40.0 MHz against
+   range_code0's 42 MHz. The second stage's nfets alone gave -4.10% (delay 2.28 ns), its pfets alone -4.78%
+   (delay 2.20 ns).
+3. Attempt 2 with C0 cut from 15.05 um to 14.45 um square to win code 0 back: code 0 at slow 55.43 MHz and
+   code 63 at fast 26.43 MHz on the schematic (against 56.49 and 27.03), which would leave range_code0 about
+   0.8% of margin on the extracted core, and mean - 3 sigma -3.92%, since the larger step adds trim residual.
+
+None is adopted. Attempt 3 would meet both rows by under 1% each on the schematic and needs the comparator
+redrawn, so the row stays pending with its figure from the CI run. A faster comparator at the same area (see
+Comparator delay above the plan) would let attempt 2 in.

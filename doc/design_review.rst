@@ -187,6 +187,86 @@ extracted in the same run.
      - CI run time
      - Met. Each hold run makes seven short transients (six search steps and the point), 35 to 53 s of CPU on the extracted core, and the whole CI run is recorded in the README.
 
+Review of the landed IP
+-----------------------
+
+With the specification built, the landed IP was read by two reviewers who had no part in it, one as an
+analog designer and one as an integrator. Their findings L1 to L6, and T1 from the review of the plan for
+the drawn reference, are below. The results were run with every analog block extracted (``signoff sim`` of
+the named bench on 2026-12-23, and the CI run recorded in the README), except where a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - L1
+     - After an enable step the first periods at fast ran at 80 to 154 MHz against about 32 to 41 MHz
+       settled, because ct_ota drove the follower's gate to the rail while the mirror was off and ``top``
+       overshot to twice vref.
+     - breaks the logic at every start
+     - ct_ref limits the follower's gate to one threshold above the mirror's drain, and holds the latch
+       until the reference is ready (a current comparison that vref must pass, then about 0.4 us of delay).
+       ct_bias's start-up kick, which overshot by up to +275%, now stops as soon as the mirror conducts.
+     - startup_overspeed (project row)
+     - Met. The largest period excess over the settled frequency in the enable, supply-ramp and late-vref
+       cases is 0.35%, 0.46% and 0.11% at tt, slow and fast.
+   * - L2
+     - The start-up row took the second full-swing edge and passed inside the burst of L1, and with vref at
+       0 V the clock free-ran with a 30 mV swing.
+     - a row that cannot fail on frequency
+     - The start-up time runs to the edge after which every period stays within 4% of the settled period,
+       measured by benches/clock_measure.py with known-answer tests (a burst, a late settle, a dead
+       oscillator, both orders of two bursts). A case with vref at 0 V counts clk_out's crossings.
+     - startup; startup_no_vref (project row); tests/test_clock_measure.py
+     - Met. Start-up takes at most 1.01, 1.35 and 1.00 us at tt, slow and fast, and clk_out does not move
+       with vref absent.
+   * - L3
+     - ct_ref's 35 um MIM held the mirror's regulated drain, and through its follower the common gate, to
+       vss, so 20 mV of ripple at 20 MHz moved single periods by -5.4% to +6.4% at tt.
+     - breaks hold under supply noise
+     - The capacitor goes to vdd, so the mirror's gate follows the supply above the regulation loop's
+       crossover. The loop margins are unchanged (61.3 degrees at worst).
+     - supply_ripple (project row)
+     - Met. Under 20 mV at 3 MHz and 20 MHz and +50 mV and -50 mV steps with 1 ns edges, every period lies
+       within -1.90% to +1.53% of the settled one at the three corners.
+   * - L4
+     - Hold with ten seeds at 1.62 V has a mean - 3 sigma of -5.1% at fast and 125 C.
+     - yield about 97% at the hold limit
+     - The cause was traced to the comparators' trip point (design notes, Hold under mismatch). Three
+       attempts either missed or cost range_code0, so none is adopted.
+     - hold_mismatch (project row)
+     - Not met, pending with its figure and its attempts.
+   * - L5
+     - A reference clock that never toggles leaves code 32 and done low for ever, and a reference twice too
+       fast ends at code 0 with done high.
+     - silent failure of a boot clock
+     - Supervision in ct_cal (watchdog, plausibility, fallback code, fail), in the next work.
+     - not built yet
+     - Open.
+   * - L6
+     - ``make test`` imports numpy, scipy, matplotlib and pytest, which only .ci/run installed.
+     - a fresh machine fails ``make test``
+     - ``make test`` and ``make sim`` install requirements.txt where a package is missing.
+     - .ci/run, which calls ``make test`` with an empty HOME
+     - Met in the CI run recorded in the README.
+   * - T1
+     - Once ct_ref is extracted, the stability bench's alter of its break resistor and the jitter bench's
+       read of its resistors' noise name nothing, and the stability row fails at every corner.
+     - breaks CI
+     - pg and sfo are ports of ct_ref, the break resistor sits in cold_tick.spice between them, the loop
+       bench injects there, and the string's noise is read on ct_ref's schematic by ``dr_string_noise`` in
+       ``make review``.
+     - stability with ct_ref extracted; ``make review``
+     - Met. The smaller loop margin is 63.3, 61.3 and 65.8 degrees at tt, slow and fast with every reference
+       block extracted. The string's resistors give 0.84% (res_high_po) and 0.15% (res_generic_po) of the
+       charging current's noise from 10 kHz to 100 MHz at tt on the schematic, and no flicker noise.
+
 Corner crossings
 ----------------
 

@@ -1,8 +1,12 @@
 import math
+import sys
 
 import pytest
 
-from conftest import bench_with_dut, clock, integrating_clock, run_deck
+from conftest import ROOT, bench_with_dut, clock, integrating_clock, run_deck
+
+sys.path.insert(0, str(ROOT / "benches"))
+import clock_measure  # noqa: E402
 
 CODE = "(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5))/v(vdd)"
 
@@ -82,42 +86,53 @@ def test_power_dead_clock_gives_no_figure(tmp_path):
 
 
 def gated_oscillator(delays):
-    """A 32 MHz clock that starts once en, vdd and vref have each been good for their own delay."""
+    """A 32 MHz clock, low until en, vdd and vref have each been good for their own delay."""
     lines = []
     for node, threshold, delay in (("en", 1.7, delays["en"]), ("vdd", 1.7, delays["vdd"]), ("vref", 0.44, delays["vref"])):
         capacitance = delay / (1e3 * math.log(2))
         lines += [f"bgood_{node} good_{node} 0 v = v({node}) > {threshold} ? 1 : 0",
                   f"rgood_{node} good_{node} late_{node} 1k",
                   f"cgood_{node} late_{node} 0 {capacitance}"]
-    ready = "v(late_en) > 0.5 && v(late_vdd) > 0.5 && v(late_vref) > 0.5"
-    lines.append(integrating_clock("clk_out", "1.8", f"({ready}) ? 32e6 : 0"))
+    ready = "(v(late_en) > 0.5 && v(late_vdd) > 0.5 && v(late_vref) > 0.5)"
+    free = integrating_clock("free", "1.8", f"{ready} ? 32e6 : 0")
+    lines += [free, f"bclk clk_out 0 v = {ready} ? v(free) : 0"]
     return {"xdut": "\n".join(lines)}
+
+
+def startup_figures(folder, delays):
+    """Run the startup deck on the gated clock, then its measurement on the waveforms that it wrote."""
+    _, log = run_deck(bench_with_dut("startup.sp", gated_oscillator(delays)), folder)
+    return dict_of_lists(clock_measure.startup_figures(folder)), log
+
+
+def dict_of_lists(pairs):
+    figures = {}
+    for name, value in pairs:
+        figures.setdefault(name, []).append(value)
+    return figures
 
 
 def test_startup_known_delays(tmp_path):
     delays = {"en": 0.3e-6, "vdd": 0.7e-6, "vref": 0.5e-6}
-    figures, log = run_deck(bench_with_dut("startup.sp", gated_oscillator(delays)), tmp_path)
-    # each supply crosses its threshold a little after its event, and the second rising edge comes one period later
-    period = 1 / 32e6
-    good = [200e-9 + 0.2e-9 * 1.7 / 1.8, 200e-9 + 100e-9 * 1.7 / 1.8, 500e-9 + 100e-9 * 0.44 / 0.45]
-    events = [200e-9, 200e-9, 500e-9]
-    waits = [delays["en"], max(delays["en"], delays["vdd"]), delays["vref"]]
-    expected = [(g - e + w + period) * 1e6 for g, e, w in zip(good, events, waits)]
-    assert figures["time_us"] == pytest.approx(expected, abs=0.01), log
+    figures, log = startup_figures(tmp_path, delays)
+    # each case's clock starts its first whole period once the last of its inputs has been good for its delay
+    expected = [0.2e-9 * 1.7 / 1.8 + delays["en"], 100e-9 * 1.7 / 1.8 + delays["vdd"],
+                100e-9 * 0.44 / 0.45 + delays["vref"]]
+    assert figures["time_us"] == pytest.approx([t * 1e6 for t in expected], abs=0.005), log
+    assert figures["overspeed_pct"] == pytest.approx([0, 0, 0], abs=0.5)
+    assert figures["no_vref_edges"] == [0]
 
 
 def test_startup_dead_case_fails(tmp_path):
-    """A circuit that never starts after a late vref leaves the run without its third figure, and failed."""
-    delays = {"en": 0.3e-6, "vdd": 0.7e-6, "vref": 10e-6}
-    figures, log = run_deck(bench_with_dut("startup.sp", gated_oscillator(delays)), tmp_path)
-    assert len(figures["time_us"]) == 2, log
-    assert "exit status 0" not in log
+    """A circuit that never starts after a late vref leaves that case without periods, which must fail."""
+    with pytest.raises(clock_measure.MeasureError):
+        startup_figures(tmp_path, {"en": 0.3e-6, "vdd": 0.7e-6, "vref": 10e-6})
 
 
-def test_startup_dead_at_enable_gives_no_figure(tmp_path):
-    figures, log = run_deck(bench_with_dut("startup.sp", {"xdut": "rdead clk_out 0 1k"}), tmp_path)
-    assert "time_us" not in figures
-    assert "exit status 0" not in log
+def test_startup_dead_at_enable_fails(tmp_path):
+    run_deck(bench_with_dut("startup.sp", {"xdut": "rdead clk_out 0 1k"}), tmp_path)
+    with pytest.raises(clock_measure.MeasureError):
+        clock_measure.startup_figures(tmp_path)
 
 
 def test_trim_known_oscillator(tmp_path):
@@ -132,3 +147,23 @@ def test_trim_known_oscillator(tmp_path):
 def test_trim_dead_oscillator_gives_no_figure(tmp_path):
     figures, _ = run_deck(bench_with_dut("trim.sp", {"xdut": "rdead clk_out 0 1k"}), tmp_path)
     assert "error_pct" not in figures
+
+
+def test_ripple_known_supply_slope(tmp_path):
+    """A clock whose frequency rises 0.5% for each 10 mV of supply: +-50 mV steps move every later period by
+    -2.44% and +2.56%, and 20 mV of ripple moves single periods by at most 1%."""
+    slope = 0.5
+    clock_line = integrating_clock("clk_out", "v(vdd)", f"32e6*(1 + {slope}*(v(vdd) - 1.8))")
+    run_deck(bench_with_dut("ripple.sp", {"xdut": clock_line}), tmp_path)
+    figures = dict_of_lists(clock_measure.ripple_figures(tmp_path))["period_error_pct"]
+    ripple_3mhz, ripple_20mhz, step_up, step_down = (figures[k:k + 2] for k in range(0, 8, 2))
+    assert step_up == pytest.approx([(1 / 1.025 - 1) * 100] * 2, abs=0.05)
+    assert step_down == pytest.approx([(1 / 0.975 - 1) * 100] * 2, abs=0.05)
+    for shortest, longest in (ripple_3mhz, ripple_20mhz):
+        assert -1.01 < shortest < -0.3 and 0.3 < longest < 1.03
+
+
+def test_ripple_dead_clock_fails(tmp_path):
+    run_deck(bench_with_dut("ripple.sp", {"xdut": "rdead clk_out 0 1k"}), tmp_path)
+    with pytest.raises(clock_measure.MeasureError):
+        clock_measure.ripple_figures(tmp_path)
