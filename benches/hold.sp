@@ -49,7 +49,8 @@ let stop = 0
 let periods = 0
 let mhz = 0
 
-* trim at 27 C and 1.8 V by period measurement, three periods after one to settle
+* trim at 27 C and 1.8 V by period measurement, two periods from the first rising edge, since every run
+* starts from a settled reference with both nodes empty
 option temp=27
 let supply = 1.8
 alter vsupply dc=$&supply
@@ -64,15 +65,15 @@ while weight >= 1
     alter vcode$&bit dc=$&level
     let bit = bit + 1
   end
-  let stop = 0.15u + trial*5n
+  let stop = 0.08u + trial*2.5n
   tran 0.25n $&stop
   let periods = 0
-  meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
+  meas tran periods trig v(clk_out) val=$&half rise=1 targ v(clk_out) val=$&half rise=3
   if periods <= 0
     echo "error: no oscillation"
     quit 1
   end
-  let measured[trial] = 3/periods/1e6
+  let measured[trial] = 2/periods/1e6
   if measured[trial] >= target
     let code = trial
   end
@@ -87,15 +88,15 @@ if code = 0
     alter vcode$&bit dc=0
     let bit = bit + 1
   end
-  let stop = 0.15u
+  let stop = 0.08u
   tran 0.25n $&stop
   let periods = 0
-  meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
+  meas tran periods trig v(clk_out) val=$&half rise=1 targ v(clk_out) val=$&half rise=3
   if periods <= 0
     echo "error: no oscillation"
     quit 1
   end
-  let measured[0] = 3/periods/1e6
+  let measured[0] = 2/periods/1e6
   destroy all
 end
 let trimmed_code = code
@@ -119,15 +120,15 @@ while bit < 6
   alter vcode$&bit dc=$&level
   let bit = bit + 1
 end
-let stop = 0.15u + trimmed_code*5n
+let stop = 0.08u + trimmed_code*2.5n
 tran 0.25n $&stop
 let periods = 0
-meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
+meas tran periods trig v(clk_out) val=$&half rise=1 targ v(clk_out) val=$&half rise=3
 if periods <= 0
   echo "error: no oscillation"
   quit 1
 end
-let mhz = 3/periods/1e6
+let mhz = 2/periods/1e6
 let error = (mhz/target - 1)*100
 let drift = (mhz/trimmed - 1)*100
 echo "at $&point_temperature C and $&supply V, $&mhz MHz"
@@ -137,9 +138,9 @@ echo "drift_pct = $&drift"
 * duty cycle of the same periods, high time over the mean period
 let rising = 0
 let falling = 0
-meas tran rising when v(clk_out)=$&half rise=2
+meas tran rising when v(clk_out)=$&half rise=1
 meas tran falling when v(clk_out)=$&half fall=1 td=$&rising
-let duty = (falling - rising)/(periods/3)*100
+let duty = (falling - rising)/(periods/2)*100
 echo "duty_pct = $&duty"
 .endc
 .end

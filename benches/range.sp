@@ -49,16 +49,17 @@ while index < 12
     alter vcode$&bit dc=$&level
     let bit = bit + 1
   end
-  * three periods after one to settle, longer runs at the slow codes
-  let stop = 0.15u + code*5n
+  * two periods from the first rising edge, since every run starts from a settled reference with both
+  * nodes empty; longer runs at the slow codes
+  let stop = 0.08u + code*2.5n
   tran 1n $&stop
   let periods = 0
-  meas tran periods trig v(clk_out) val=$&half rise=2 targ v(clk_out) val=$&half rise=5
+  meas tran periods trig v(clk_out) val=$&half rise=1 targ v(clk_out) val=$&half rise=3
   if periods <= 0
     echo "error: no oscillation"
     quit 1
   end
-  let mhz[index] = 3/periods/1e6
+  let mhz[index] = 2/periods/1e6
   destroy all
   let index = index + 1
 end

@@ -386,3 +386,17 @@ fast, 1.62 V and 125 C with mismatch in every cell:
 None is adopted. Attempt 3 would meet both rows by under 1% each on the schematic and needs the comparator
 redrawn, so the row stays pending with its figure from the CI run. A faster comparator at the same area (see
 Comparator delay above the plan) would let attempt 2 in.
+
+CI time with every block extracted
+----------------------------------
+
+With ct_bias, ct_ota, ct_ref and ct_outbuf extracted and the new rows added, the first fresh-clone CI run
+(commit ca279ce, 2026-12-23) took 1548 s and 169.9 CPU-minutes on 8 cores, over the 150 CPU-minutes that a
+2-core machine allows. A hold point took 67 s of CPU with every block extracted against 49 s with the
+reference blocks from their schematics (tt, 27 C, 1.8 V), because their drawn fingers and dummies extract as
+116 more devices, and the 47 hold runs (27 points and 20 mismatch seeds) took about 66 CPU-minutes. The hold
+and range decks measured three periods after one to settle, from runs that start with the reference settled
+and both nodes empty. They now measure two periods from the first rising edge, with the runs cut to
+0.08 us + 2.5 ns a code. At -40 C and 125 C and 1.62 V at each corner the hold error and drift moved by at most
+0.02%, code 0 at slow by -0.01% and code 63 at fast by 0.01%, and a hold run took 24 to 43 s and a range run
+39 to 57 s (``signoff sim``, 2026-12-23).

@@ -185,7 +185,7 @@ extracted in the same run.
      - degrades the CI aim
      - The hold bench makes no run that its search has already made and measures three periods.
      - CI run time
-     - Met. Each hold run makes seven short transients (six search steps and the point), 35 to 53 s of CPU on the extracted core, and the whole CI run is recorded in the README.
+     - Met. Each hold run makes seven short transients (six search steps and the point), each two periods from the first rising edge, 24 to 43 s of CPU with every analog block extracted (``signoff sim`` at -40 C and 125 C, 1.62 V, 2026-12-23), and the whole CI run is recorded in the README.
 
 Review of the landed IP
 -----------------------
