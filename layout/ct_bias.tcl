@@ -52,40 +52,9 @@ proc pad_x {left right l} {
     return [list [expr {$centre - $half}] [expr {$centre + $half}]]
 }
 
-# a metal1 stripe run from y0 to y1, 0.23 wide like the generator's
-proc stripe_run {x y0 y1} {
-    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
-}
-
-# substrate or well tap under a metal1 rail from x0 to x1, rail bottom at y
-proc rail {kind x0 x1 y} {
-    rect metal1 $x0 $y $x1 [expr {$y + 0.48}]
-    set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
-    set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    rect $diff [expr {$x0 + 0.2}] [expr {$y + 0.09}] [expr {$x1 - 0.2}] [expr {$y + 0.39}]
-    rect $cont [expr {$x0 + 0.35}] [expr {$y + 0.155}] [expr {$x1 - 0.35}] [expr {$y + 0.325}]
-    rect locali [expr {$x0 + 0.27}] [expr {$y + 0.155}] [expr {$x1 - 0.27}] [expr {$y + 0.325}]
-    rect viali [expr {$x0 + 0.4}] [expr {$y + 0.155}] [expr {$x1 - 0.4}] [expr {$y + 0.325}]
-}
-
-# metal2 bar at y from a trunk to the far via, and the vias onto it from metal1 stripes
-proc bar {net y xs} {
-    global trunk_x reach
-    foreach x $xs {
-        via 1 $x $y
-    }
-    set ends $xs
-    if {[info exists trunk_x($net)]} {
-        lappend ends $trunk_x($net)
-        via 2 $trunk_x($net) $y
-        lappend reach($net) $y
-    }
-    hwire metal2 $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.36
-}
-
 proc bias_draw {} {
     global unit_fingers multiplier_fingers finger_w pair_l res_w res_l res_strips
-    global mirror_w mirror_l mirror_rows mirror_drain trunk_x reach
+    global mirror_w mirror_l mirror_rows mirror_drain trunk reach
     if {$multiplier_fingers % 2} {
         error "multiplier_fingers must be even, half of them sit on each side of the unit device"
     }
@@ -94,7 +63,7 @@ proc bias_draw {} {
     # trunks on metal3 at the left
     set nets {d2 vn vc start enb en tail_ota iptat}
     for {set k 0} {$k < [llength $nets]} {incr k} {
-        set trunk_x([lindex $nets $k]) [expr {0.5 + $k * 1.0}]
+        set trunk([lindex $nets $k]) [expr {0.5 + $k * 1.0}]
     }
     set x0 9.0
 
@@ -121,9 +90,9 @@ proc bias_draw {} {
         foreach x $stripes {
             set even [expr {$k % 2 == 0}]
             switch -glob $name {
-                D* { stripe_run $x $ya 0.24 }
+                D* { strip $x $ya 0.24 }
                 XM1 {
-                    if {$even} { stripe_run $x $ya 0.24 } else { stripe_run $x $yt $pad1 }
+                    if {$even} { strip $x $ya 0.24 } else { strip $x $yt $pad1 }
                 }
                 XM2* {
                     if {$even} { lappend rs_vias $x } else { lappend d2_vias $x }
@@ -143,10 +112,10 @@ proc bias_draw {} {
     set gate_via [expr {$first + $pitch / 2.0}]
     set mid [expr {($pad0 + $pad1) / 2.0}]
     via 1 $gate_via $mid
-    hwire metal2 $mid $gate_via $trunk_x(vn) 0.3
-    via 2 $trunk_x(vn) $mid
+    hwire metal2 $mid $gate_via $trunk(vn) 0.3
+    via 2 $trunk(vn) $mid
     lappend reach(vn) $mid
-    bar d2 $d2_y $d2_vias
+    bar d2 $d2_y $d2_vias 0.36
 
     set rail_b [expr {$pad1 + 0.25}]
     set edge $right
@@ -181,11 +150,11 @@ proc bias_draw {} {
         foreach x $stripes {
             set net [expr {$k % 2 ? $drain : $source}]
             if {$net eq "vss"} {
-                stripe_run $x $yt [expr {$rail_b + 0.24}]
+                strip $x $yt [expr {$rail_b + 0.24}]
             } elseif {$net eq "sense"} {
-                stripe_run $x [expr {$yt - 0.2}] $pad1
+                strip $x [expr {$yt - 0.2}] $pad1
             } else {
-                stripe_run $x $yt [dict get $track $net]
+                strip $x $yt [dict get $track $net]
                 lappend vias($net) $x
             }
             incr k
@@ -197,7 +166,7 @@ proc bias_draw {} {
 
     # gate rows and their drops to the tracks
     rect metal1 [lindex $pads(XM12) 0] $pad0 [lindex $pads(XM13) 1] $pad1
-    stripe_run [lindex $placed(XM12) 1] [expr {$yt - 0.2}] $pad1
+    strip [lindex $placed(XM12) 1] [expr {$yt - 0.2}] $pad1
     set x [expr {([lindex $placed(XM7) 0] + [lindex $placed(XM7) 1]) / 2.0}]
     rect metal1 [lindex $pads(XM7) 0] $pad0 [lindex $pads(XM7) 1] $pad1
     vwire metal1 $x $pad1 [dict get $track vn] 0.26
@@ -222,7 +191,7 @@ proc bias_draw {} {
     via 1 $sense_x $sense_y
     set edge [expr {max($edge, [lindex $placed(XM16) end] + 0.5)}]
     dict for {net y} $track {
-        bar $net $y $vias($net)
+        bar $net $y $vias($net) 0.36
     }
 
     # pfets from here up, in one well
@@ -249,10 +218,10 @@ proc bias_draw {} {
         set placed($name) $stripes
         foreach x $stripes net [list $source $drain] {
             switch $net {
-                vdd { stripe_run $x [expr {$ys + 0.42}] [expr {$rail_y + 0.24}] }
-                sl { stripe_run $x [expr {$ys + 0.42}] $ys }
+                vdd { strip $x [expr {$ys + 0.42}] [expr {$rail_y + 0.24}] }
+                sl { strip $x [expr {$ys + 0.42}] $ys }
                 default {
-                    stripe_run $x [expr {$ys + 0.42}] [dict get $track $net]
+                    strip $x [expr {$ys + 0.42}] [dict get $track $net]
                     lappend vias($net) $x
                 }
             }
@@ -281,7 +250,7 @@ proc bias_draw {} {
     }
     set bottom [expr {$ys + 0.42 - $sense_w}]
     lassign [device pfet_01v8_lvt XM15 $stripe $bottom $sense_w $sense_l 1] source drain
-    stripe_run $source [expr {$ys + 0.42}] [expr {$rail_y + 0.24}]
+    strip $source [expr {$ys + 0.42}] [expr {$rail_y + 0.24}]
     via 1 $drain [expr {$bottom + $sense_w / 2.0}]
     vwire metal2 $drain $sense_y [expr {$bottom + $sense_w / 2.0}]
     rect metal1 [expr {$tail_x - 0.13}] $pad0 [lindex [pad_x $source $drain $sense_l] 1] $pad1
@@ -289,7 +258,7 @@ proc bias_draw {} {
     lappend vias(tail_ota) $tail_x
     set edge [expr {max($edge, $drain + 0.5)}]
     dict for {net y} $track {
-        bar $net $y $vias($net)
+        bar $net $y $vias($net) 0.36
     }
 
     # mirror rows, each on its own vdd rail, fingers all turned alike with dummies at the ends
@@ -313,10 +282,10 @@ proc bias_draw {} {
             set kind [lindex $fingers $k]
             set stripes [device pfet_01v8_lvt M${row}_$k $stripe $yd $mirror_w $mirror_l 1]
             lassign $stripes left right_stripe
-            stripe_run $left $yd [expr {$rail_y + 0.24}]
+            strip $left $yd [expr {$rail_y + 0.24}]
             lassign [pad_x $left $right_stripe $mirror_l] p0 p1
             if {$kind eq "d"} {
-                stripe_run $right_stripe $yd [expr {$rail_y + 0.24}]
+                strip $right_stripe $yd [expr {$rail_y + 0.24}]
                 rect metal1 [expr {$left - 0.115}] [expr {$ytop - 0.1}] [expr {$right_stripe + 0.115}] $pad1
             } else {
                 lappend vias([dict get $mirror_drain $kind]) $right_stripe
@@ -329,12 +298,12 @@ proc bias_draw {} {
         rect metal1 $gate_x0 $pad0 $gate_x1 $pad1
         set mid [expr {($pad0 + $pad1) / 2.0}]
         via 1 $gate_via $mid
-        hwire metal2 $mid $gate_via $trunk_x(tail_ota) 0.3
-        via 2 $trunk_x(tail_ota) $mid
+        hwire metal2 $mid $gate_via $trunk(tail_ota) 0.3
+        via 2 $trunk(tail_ota) $mid
         lappend reach(tail_ota) $mid
         dict for {net y} $track {
             if {[llength $vias($net)]} {
-                bar $net $y $vias($net)
+                bar $net $y $vias($net) 0.36
             }
         }
         set rail_y [expr {$pad1 + 0.35}]
@@ -372,13 +341,13 @@ proc bias_draw {} {
     }
     set y [expr {$res_strips % 2 ? $top_y : $bottom_y}]
     hwire metal1 $y $strip($res_strips) $strip($last_strip) 0.4
-    bar rs $rs_y [concat $rs_vias $strip(1)]
+    bar rs $rs_y [concat $rs_vias $strip(1)] 0.36
 
     # rails with taps: vss under and above the multiplier row, vdd under each pfet row, joined at the right
-    rail p 0 [expr {$strip($last_strip) + 1.0}] 0
-    rail p 0 [expr {$edge + 1.5}] $rail_b
+    tap_rail p 0 [expr {$strip($last_strip) + 1.0}] 0
+    tap_rail p 0 [expr {$edge + 1.5}] $rail_b
     foreach y $rails {
-        rail n 0 [expr {$edge + 1.5}] $y
+        tap_rail n 0 [expr {$edge + 1.5}] $y
     }
     rect nwell 0 $well_bottom [expr {$edge + 1.5}] $well_top
     set strap [expr {$edge + 1.0}]
@@ -387,13 +356,13 @@ proc bias_draw {} {
 
     # trunks and ports
     foreach net $nets {
-        vwire metal3 $trunk_x($net) [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)] 0.5
+        vwire metal3 $trunk($net) [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)] 0.5
     }
     set x [expr {$strap - 0.25}]
     pin vdd metal1 $x [lindex $rails 0] [expr {$x + 0.5}] [expr {[lindex $rails 0] + 0.48}] 1
     pin vss metal1 0 0 1.0 0.48 2
     foreach {net index} {en 3 tail_ota 4 iptat 5} {
-        set x $trunk_x($net)
+        set x $trunk($net)
         set y [tcl::mathfunc::max {*}$reach($net)]
         pin $net metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $index
     }

@@ -18,11 +18,6 @@ proc ct_ota_strip {x l k} {
     return [expr {$x + 0.145 + $k * ($l + 0.29)}]
 }
 
-# a strip carried on in metal1 from one height to another
-proc ct_ota_extend {x y0 y1} {
-    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
-}
-
 # tap row with its contacts, local interconnect and metal1
 proc ct_ota_tap {diffusion contact x0 x1 y} {
     rect $diffusion $x0 [expr {$y - 0.14}] $x1 [expr {$y + 0.14}]
@@ -79,12 +74,12 @@ proc ct_ota_draw {} {
         set left [ct_ota_strip $x 2 0]
         set right [ct_ota_strip $x 2 1]
         set mirror_drain($k) $right
-        ct_ota_extend $left $nmos_y 5.3
+        strip $left $nmos_y 5.3
         if {$role eq "dummy"} {
-            ct_ota_extend $right $nmos_y 5.3
+            strip $right $nmos_y 5.3
             rect metal1 [expr {$left - 0.115}] [expr {$nmos_y + 1.9}] [expr {$left + 0.35}] [expr {$nmos_y + 2.39}]
         } elseif {$role eq "XM4"} {
-            ct_ota_extend $right [expr {$nmos_y + 1.9}] [expr {$nmos_y + 2.39}]
+            strip $right [expr {$nmos_y + 1.9}] [expr {$nmos_y + 2.39}]
         } else {
             via 1 $right [expr {$nmos_y + 1.0}]
         }
@@ -107,9 +102,9 @@ proc ct_ota_draw {} {
         set right [ct_ota_strip $x 1 1]
         set pair_drain($k) $right
         set pair_gate($k) [expr {$x + 0.79}]
-        ct_ota_extend $left [expr {$pmos_y + 2.0}] [expr {$pmos_y + 2.79}]
+        strip $left [expr {$pmos_y + 2.0}] [expr {$pmos_y + 2.79}]
         if {$role eq "dummy"} {
-            ct_ota_extend $right [expr {$pmos_y + 2.0}] [expr {$pmos_y + 2.79}]
+            strip $right [expr {$pmos_y + 2.0}] [expr {$pmos_y + 2.79}]
             rect metal1 [expr {$left - 0.115}] [expr {$pmos_y - 0.435}] [expr {$left + 0.375}] [expr {$pmos_y + 0.2}]
         }
     }
@@ -148,7 +143,7 @@ proc ct_ota_draw {} {
         set source_strip($k) [ct_ota_strip $source_x 4 $k]
     }
     foreach k {0 2 4} {
-        ct_ota_extend $source_strip($k) [expr {$pmos_y + 4.0}] 15.45
+        strip $source_strip($k) [expr {$pmos_y + 4.0}] 15.45
     }
     rect metal1 [expr {$source_x + 0.31}] [expr {$pmos_y - 0.435}] [expr {$source_x + 21.43}] [expr {$pmos_y - 0.205}]
 
@@ -157,7 +152,7 @@ proc ct_ota_draw {} {
     set inverter_left [ct_ota_strip $inverter_x 0.15 0]
     set inverter_right [ct_ota_strip $inverter_x 0.15 1]
     set inverter_gate [expr {$inverter_x + 0.365}]
-    ct_ota_extend $inverter_right [expr {$pmos_y + 0.42}] 15.45
+    strip $inverter_right [expr {$pmos_y + 0.42}] 15.45
     rect nwell 12.82 [expr {$pmos_y - 0.5}] 35.93 15.9
     ct_ota_tap nsubstratendiff nsubstratencontact 13.0 35.75 15.45
 
@@ -172,8 +167,8 @@ proc ct_ota_draw {} {
     for {set k 0} {$k <= 3} {incr k} {
         set stage_strip($k) [ct_ota_strip $stage_x 2 $k]
     }
-    ct_ota_extend $stage_strip(0) $nmos_y 5.3
-    ct_ota_extend $stage_strip(2) $nmos_y 5.3
+    strip $stage_strip(0) $nmos_y 5.3
+    strip $stage_strip(2) $nmos_y 5.3
     set stage_gate [expr {$nmos_y + 4.275}]
     rect metal1 [expr {$stage_x + 0.31}] [expr {$nmos_y + 4.16}] [expr {$stage_x + 6.85}] [expr {$nmos_y + 4.39}]
 
@@ -187,8 +182,8 @@ proc ct_ota_draw {} {
     ct_ota_device nfet_01v8 XM_inv_n $inverter_x $nmos_y 0.42 0.15 1
     set pulldown_drain [ct_ota_strip $pulldown_x 0.15 0]
     set pulldown_gate [expr {$pulldown_x + 0.365}]
-    ct_ota_extend [ct_ota_strip $pulldown_x 0.15 1] $nmos_y 5.3
-    ct_ota_extend $inverter_right $nmos_y 5.3
+    strip [ct_ota_strip $pulldown_x 0.15 1] $nmos_y 5.3
+    strip $inverter_right $nmos_y 5.3
 
     # out: XM7's drains, the second stage, XM8 and the resistor's right end
     set out_top [expr {$pmos_y + 1.0}]

@@ -21,22 +21,6 @@ proc ref_device {type name x y w l nf {pads top}} {
     return $strips
 }
 
-# a strip carried on in metal1 from one height to another
-proc ref_run {x y0 y1} {
-    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
-}
-
-# substrate or well tap under a metal1 rail from x0 to x1, rail bottom at y
-proc ref_rail {kind x0 x1 y} {
-    rect metal1 $x0 $y $x1 [expr {$y + 0.48}]
-    set diffusion [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
-    set contact [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    rect $diffusion [expr {$x0 + 0.2}] [expr {$y + 0.09}] [expr {$x1 - 0.2}] [expr {$y + 0.39}]
-    rect $contact [expr {$x0 + 0.35}] [expr {$y + 0.155}] [expr {$x1 - 0.35}] [expr {$y + 0.325}]
-    rect locali [expr {$x0 + 0.27}] [expr {$y + 0.155}] [expr {$x1 - 0.27}] [expr {$y + 0.325}]
-    rect viali [expr {$x0 + 0.4}] [expr {$y + 0.155}] [expr {$x1 - 0.4}] [expr {$y + 0.325}]
-}
-
 # poly contact with its metal1 pad at (x, y)
 proc ref_poly_contact {x y} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.175}] [expr {$x + 0.135}] [expr {$y + 0.175}]
@@ -44,21 +28,6 @@ proc ref_poly_contact {x y} {
     rect locali [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
     square viali $x $y 0.085
     square metal1 $x $y 0.16
-}
-
-# metal2 bar at y over the strips xs, with a via onto each, reaching the net's trunk when it has one
-proc ref_bar {net y xs} {
-    global trunk reach
-    foreach x $xs {
-        via 1 $x $y
-    }
-    set ends $xs
-    if {[info exists trunk($net)]} {
-        lappend ends $trunk($net)
-        via 2 $trunk($net) $y
-        lappend reach($net) $y
-    }
-    hwire metal2 $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
 }
 
 # metal1 up to metal3 on the net's trunk
@@ -157,10 +126,10 @@ proc ref_units {} {
             set drain $left
             set side -1
         }
-        ref_run $source $y 11.03
+        strip $source $y 11.03
         switch $role {
             dummy {
-                ref_run $drain $y 11.03
+                strip $drain $y 11.03
                 rect metal1 [expr {$left - 0.115}] [expr {$top - 0.1}] [expr {$right + 0.115}] $pad1
             }
             XM1 {
@@ -170,7 +139,7 @@ proc ref_units {} {
             default {
                 set net $drain_net($role)
                 set track [dict get {drain 11.6 sfo 12.2 casc 12.8 sense 13.4} $net]
-                ref_run $drain $y $track
+                strip $drain $y $track
                 lappend drains($net) $drain
             }
         }
@@ -178,7 +147,7 @@ proc ref_units {} {
 
     # drains to their trunks, gates on one iptat bar
     foreach net {drain sfo casc sense} y {11.6 12.2 12.8 13.4} {
-        ref_bar $net $y $drains($net)
+        bar $net $y $drains($net)
     }
     rect metal1 [expr {1.0 + 5.0 + 0.31}] $pad0 [expr {1.0 + 5.0 * ($count - 2) + 4.27}] $pad1
     ref_drop iptat [expr {($pad0 + $pad1) / 2.0}]
@@ -197,7 +166,7 @@ proc ref_followers {} {
     # M15 as a diode on the gate bar, its source on drain
     lassign $limit gate_strip drain_strip
     rect metal1 [expr {$gate_strip - 0.115}] [expr {$top - 0.1}] [expr {$gate_strip + 0.6}] $pad1
-    ref_run $drain_strip $top 17.8
+    strip $drain_strip $top 17.8
     rect metal1 [expr {$gate_strip + 0.165}] $pad0 [expr {[lindex $string end] - 0.165}] $pad1
 
     # M8's gate over to the drain trunk
@@ -205,10 +174,10 @@ proc ref_followers {} {
     hwire metal1 [expr {($pad0 + $pad1) / 2.0}] [expr {[lindex $regulation 0] + 0.165}] $trunk(drain) 0.23
     ref_drop drain [expr {($pad0 + $pad1) / 2.0}]
 
-    ref_bar drain 17.8 [list $drain_strip [lindex $string 1] [lindex $string 3]]
-    ref_bar top 18.6 [list [lindex $string 0] [lindex $string 2] [lindex $string 4]]
-    ref_bar sfo 19.4 [list [lindex $regulation 0] [lindex $regulation 2]]
-    ref_bar vdd 20.2 [list [lindex $regulation 1]]
+    bar drain 17.8 [list $drain_strip [lindex $string 1] [lindex $string 3]]
+    bar top 18.6 [list [lindex $string 0] [lindex $string 2] [lindex $string 4]]
+    bar sfo 19.4 [list [lindex $regulation 0] [lindex $regulation 2]]
+    bar vdd 20.2 [list [lindex $regulation 1]]
 }
 
 # gate poly of a logic column from y0 to y1, with its contact on the left at height y
@@ -244,16 +213,16 @@ proc ref_logic {} {
         set x [expr {46.5 + $k * $pitch}]
         set at($column) $x
         ref_device nfet_01v8 $nmos [expr {$x - 0.365}] [expr {$ntop - 0.42}] 0.42 0.15 1 none
-        ref_run [expr {$x - 0.22}] $ntop $vss_top
+        strip [expr {$x - 0.22}] $ntop $vss_top
         if {$pmos ne ""} {
             ref_device pfet_01v8 $pmos [expr {$x - 0.365}] $pbottom $pw 0.15 1 none
             if {$column ne "delay"} {
-                ref_run [expr {$x - 0.22}] $pbottom $vdd_bottom
+                strip [expr {$x - 0.22}] $pbottom $vdd_bottom
             }
         }
         if {$column ni {off sense}} {
             ref_gate $x [expr {$ntop + 0.05}] [expr {$pbottom - 0.05}] $middle
-            ref_run [expr {$x + 0.22}] $ntop $pbottom
+            strip [expr {$x + 0.22}] $ntop $pbottom
         }
         incr k
     }
@@ -276,14 +245,14 @@ proc ref_logic {} {
 
     # M5 drains iptat, M9 pulls pg, M18 pulls sense
     set x [expr {$at(off) + 0.22}]
-    ref_run $x $ntop 21.0
-    ref_bar iptat 21.0 [list $x]
-    ref_run $x $pbottom 25.68
+    strip $x $ntop 21.0
+    bar iptat 21.0 [list $x]
+    strip $x $pbottom 25.68
     via 1 $x 25.68
     set x [expr {$at(sense) + 0.22}]
-    ref_run $x $ntop 21.6
-    ref_bar sense 21.6 [list $x]
-    ref_run $x $ntop [expr {$middle + 0.16}]
+    strip $x $ntop 21.6
+    bar sense 21.6 [list $x]
+    strip $x $ntop [expr {$middle + 0.16}]
 
     # each stage's drains into the next stage's contact
     foreach from {sense senseb delay readyb} to {senseb delay readyb ready} {
@@ -291,9 +260,9 @@ proc ref_logic {} {
     }
 
     # delay out to its trunk, M24's source up to charge
-    ref_bar delay $low [list [expr {$at(delay) + 0.22}]]
+    bar delay $low [list [expr {$at(delay) + 0.22}]]
     set x [expr {$at(delay) - 0.22}]
-    ref_run $x $pbottom 32.1
+    strip $x $pbottom 32.1
     set charge_x $x
     set ready_x [expr {$at(ready) + 0.22}]
     set logic_pg [expr {$at(off) + 0.22}]
@@ -315,8 +284,8 @@ proc ref_mirror {} {
     set replica [ref_device pfet_01v8_lvt XM12 8.2 $y 1.1 0.5 1]
     rect nwell 0.6 24.7 6.45 30.9
     rect nwell 7.8 24.7 9.6 28.0
-    ref_rail n 1.0 6.0 24.91
-    ref_rail n 8.0 9.4 24.91
+    tap_rail n 1.0 6.0 24.91
+    tap_rail n 8.0 9.4 24.91
     set xc {}
     set icharge {}
     set k 0
@@ -325,12 +294,12 @@ proc ref_mirror {} {
             lappend icharge $x
         } else {
             lappend xc $x
-            ref_run $x $y 25.39
+            strip $x $y 25.39
         }
         incr k
     }
     lassign $replica replica_source replica_drain
-    ref_run $replica_source $y 25.39
+    strip $replica_source $y 25.39
 
     # casc: M11's gates, M12 as a diode, up to its track
     set casc_pad0 [expr {$top + 0.205}]
@@ -350,11 +319,11 @@ proc ref_mirror {} {
     set strips [ref_device pfet_01v8 XM_mirror 13.48 $y 4 1 18 bottom]
     lassign [ref_device pfet_01v8 XM23 37.39 $y 0.42 1 1 bottom] m23_source charge_strip
     rect nwell 10.9 25.3 59.8 33.4
-    ref_rail n 11.0 59.5 $rail
+    tap_rail n 11.0 59.5 $rail
 
     # sources and dummies up to the rail, drains to their tracks
     foreach x [list $m16_source $m23_source] {
-        ref_run $x $y $rail
+        strip $x $y $rail
     }
     set units {A B C D D C B A}
     foreach k {A B C D} {
@@ -363,7 +332,7 @@ proc ref_mirror {} {
     for {set k 0} {$k <= 18} {incr k} {
         set x [lindex $strips $k]
         if {$k % 2 || $k == 0 || $k == 18} {
-            ref_run $x $top $rail
+            strip $x $top $rail
         } else {
             lappend drains([lindex $units [expr {$k / 2 - 1}]]) $x
         }
@@ -373,11 +342,11 @@ proc ref_mirror {} {
     rect metal1 [expr {$first - 0.115}] $pad0 [expr {$first + 0.6}] [expr {$y + 0.1}]
     rect metal1 [expr {$last - 0.6}] $pad0 [expr {$last + 0.115}] [expr {$y + 0.1}]
 
-    ref_bar drain 26.4 [concat $replica_source $drains(A)]
-    ref_bar xc 27.2 [concat $xc $drains(B)]
-    ref_bar tail_a 28.0 $drains(C)
-    ref_bar tail_b 28.8 $drains(D)
-    ref_bar icharge 29.6 $icharge
+    bar drain 26.4 [concat $replica_source $drains(A)]
+    bar xc 27.2 [concat $xc $drains(B)]
+    bar tail_a 28.0 $drains(C)
+    bar tail_b 28.8 $drains(D)
+    bar icharge 29.6 $icharge
 
     # pg: the copies' gates on metal1, M16, M23 and M9 on metal2
     set bar0 [expr {[lindex $strips 1] + 0.165}]
@@ -391,9 +360,9 @@ proc ref_mirror {} {
     hwire metal2 $pg_y [lindex $ends 0] $logic_pg
 
     # sense from M16, charge from M23 to M24
-    ref_run $sense_strip $top 30.9
-    ref_bar sense 30.9 [list $sense_strip]
-    ref_run $charge_strip [expr {$y + 0.42}] 32.1
+    strip $sense_strip $top 30.9
+    bar sense 30.9 [list $sense_strip]
+    strip $charge_strip [expr {$y + 0.42}] 32.1
     via 1 $charge_strip 32.1
     via 1 $charge_x 32.1
     hwire metal2 32.1 $charge_strip $charge_x
@@ -438,7 +407,7 @@ proc ref_draw {} {
 
     ref_string
     ref_units
-    ref_rail p 0.5 66.9 15.8
+    tap_rail p 0.5 66.9 15.8
     ref_followers
     ref_logic
     ref_mirror

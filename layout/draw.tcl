@@ -77,3 +77,36 @@ proc place_cell {cell x y {mirrored 0}} {
         getcell $cell child 0 0 parent {*}$at
     }
 }
+
+# a metal1 strip 0.23 wide, as the generators draw a source or drain, carried from one height to another
+proc strip {x y0 y1} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
+}
+
+# substrate (p) or well (n) tap under a metal1 rail from x0 to x1, rail bottom at y
+proc tap_rail {kind x0 x1 y} {
+    rect metal1 $x0 $y $x1 [expr {$y + 0.48}]
+    set diffusion [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set contact [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    rect $diffusion [expr {$x0 + 0.2}] [expr {$y + 0.09}] [expr {$x1 - 0.2}] [expr {$y + 0.39}]
+    rect $contact [expr {$x0 + 0.35}] [expr {$y + 0.155}] [expr {$x1 - 0.35}] [expr {$y + 0.325}]
+    rect locali [expr {$x0 + 0.27}] [expr {$y + 0.155}] [expr {$x1 - 0.27}] [expr {$y + 0.325}]
+    rect viali [expr {$x0 + 0.4}] [expr {$y + 0.155}] [expr {$x1 - 0.4}] [expr {$y + 0.325}]
+}
+
+# metal2 bar at y joining metal1 strips at xs, and the net's metal3 trunk where the block keeps one in the
+# global arrays trunk and reach
+proc bar {net y xs {w 0.3}} {
+    global trunk reach
+    foreach x $xs {
+        via 1 $x $y
+    }
+    set ends $xs
+    if {[info exists trunk($net)]} {
+        lappend ends $trunk($net)
+        via 2 $trunk($net) $y
+        lappend reach($net) $y
+    }
+    hwire metal2 $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $w
+}
+
