@@ -153,16 +153,28 @@ supply, so mismatch matters where it is not trimmed: the carry steps, the duty c
    * - the two timing capacitors and the two banks
      - duty cycle
      - drawn alike and mirrored about the comparators
-   * - ct_ref's mirror copies (charging output against the reference device)
-     - charging current, so the frequency before trim, and its drift with supply
-     - same device and bias for every copy, cascoded output
-   * - ct_ref's tail copies
-     - comparator bias, so t_d
-     - second order; trimmed at 27 C
-   * - ct_ota's input pair
-     - the string voltage, so the charging current (1 mV moves f by about 0.2%)
-     - a matched pfet_01v8_lvt pair of W = 4, L = 1; the offset is trimmed out at 27 C and only its drift
-       remains
+   * - ct_ref's four mirror copies (reference, charging, tail a, tail b)
+     - charging current, so the frequency before trim, and its drift with supply; the two tails set the two
+       comparators' delays, so the duty cycle (ref_copies)
+     - sixteen W 4 um fingers in one row, A B C D D C B A twice, sources on vdd, a dummy at each end; the
+       charging copy cascoded
+   * - ct_ref's PTAT units (the diode M1, the share M2 into the mirror, the follower sinks M3 and M4)
+     - the PTAT share of the charging current, whose ratio error scales the temperature compensation
+     - W 1 um units in one row about the centre, M1's units innermost, dummies at the ends
+   * - ct_ota's input pair and its nfet mirror
+     - the string voltage, so the charging current (1 mV moves f by about 0.2%); its offset is trimmed out at
+       27 C and only its drift remains
+     - each pair ABBA in W 2 um fingers with dummies at the ends (ota_gain holds the loop's gain)
+   * - ct_bias's unit device against the K device, and its pfet mirror copies
+     - the PTAT current and its slope, so the drift; the copies' ratio sets the PTAT share and the OTA's bias
+     - the unit's fingers between the two halves of the K device in one row with dummies; the mirror's
+       fingers point-symmetric in three rows with dummies (bias_start holds the start)
+   * - the string's res_high_po against its res_generic_po, and ct_bias's res_high_po
+     - the string's net temperature slope, so the drift; ct_bias's resistor sets the PTAT current
+     - each resistor in parallel strips joined in series, a dummy strip at each end
+
+Which of these set the spread of the hold error under mismatch was measured (Hold under mismatch below): the
+comparators, then ct_ref, then ct_bias and ct_ota together.
 
 Drift on the extracted core
 ---------------------------
@@ -309,10 +321,10 @@ schematics, on 2026-12-23. Three causes were found in turn.
    as the pfet mirror conducts. iptat then rises to its settled value with at most +1% at tt and fast, and
    +12% (enable step) and +19% (supply ramp) at slow (ct_bias alone, extracted).
 
-With all three, the first period after every start-up case was within 0.2% of the settled frequency at tt,
-slow and fast, and the clock settled within 4% in at most 1.17 us (slow, enable step). With vref held at
-0 V, ready stays low and clk_out stays still. The sign-off figures are the startup and startup_overspeed
-rows.
+With all three, no period after any start-up case is more than 0.46% above the settled frequency, the clock
+settles within 4% in at most 1.35 us (slow, enable step), and with vref held at 0 V ready stays low and
+clk_out stays still (startup, startup_overspeed and startup_no_vref rows in the final CI run of the README,
+every analog block extracted).
 
 Approach of ct_bias to its settled current
 ------------------------------------------
@@ -400,3 +412,37 @@ and both nodes empty. They now measure two periods from the first rising edge, w
 0.08 us + 2.5 ns a code. At -40 C and 125 C and 1.62 V at each corner the hold error and drift moved by at most
 0.02%, code 0 at slow by -0.01% and code 63 at fast by 0.01%, and a hold run took 24 to 43 s and a range run
 39 to 57 s (``signoff sim``, 2026-12-23).
+
+Supply ripple on the mirror's gate
+----------------------------------
+
+ct_ref's 35 um MIM held the mirror's regulated drain to vss. Above the regulation loop's crossover (about
+13 MHz) the follower that drives the common gate then held that gate still while the supply moved, so the
+mirror's Vsg took the ripple. The review measured -5.4% to +6.4% on single periods under 20 mV at 20 MHz at tt.
+The capacitor's bottom plate now goes to vdd, so above the crossover the gate follows the supply. The
+supply_ripple row (20 mV at 3 MHz and 20 MHz, +50 mV and -50 mV steps with 1 ns edges) gives -1.90% to +1.53%
+at the three corners in the final CI run. The ripple bench was not run on the design before the change.
+
+Spread of ct_ref's copies
+-------------------------
+
+ct_ref's own row was first set at a spread of 3% (mean + 3 sigma of ten seeds) of icharge, tail_a and tail_b.
+The drawn block gave 4.85% (3.96% on the schematic), from the W 16 um, L 1 um copies' mismatch (about 1.5% a
+copy) and from their different drain voltages, 0.70%, 1.38% and 2.18% at tt, slow and fast without mismatch
+(``signoff sim signoff/ct_ref.toml``, 2026-12-23). Copies at W 24 um, L 1.5 um gave 2.65% and at W 32 um,
+L 2 um 1.99% on the schematic, at the cost of gate area on pg, which slows the mirror's start and loads its
+loop. The 3% had been chosen without a figure behind it. What the copies' mismatch does to the product was
+then measured: ct_ref's whole mismatch moves the hold drift by a sigma of 0.17% (Hold under mismatch), and a
+6% difference between the tails moves the duty cycle by about 0.15%. The row is set at 6% from that, and the
+copies keep their size.
+
+Poly heads in drawn resistors
+-----------------------------
+
+A poly resistor drawn as strips in series gains one contact head a strip, which the single schematic device
+lacks. ct_bias's R1 in two strips lowers iptat by 1.9% at tt (four strips would lower it by 5.6%), and ct_ref's
+R1 in two strips lowers the string current by 1.4%, both against the schematic (``signoff sim`` of each
+block's bench, 2026-12-23). With every block extracted and a first estimate of the wiring between the blocks
+(up to 20 fF a net), code 0 at slow fell from 43.14 MHz to 42.87 MHz. With the wiring estimated at about
+100 um of met2 a net (10 fF), it gives 43.05 MHz in the final CI run. The strip counts were kept at two, and
+the trim takes the offset out.

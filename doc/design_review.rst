@@ -183,7 +183,8 @@ extracted in the same run.
    * - D5
      - 27 hold runs that each retrim would add about 100 us of transient.
      - degrades the CI aim
-     - The hold bench makes no run that its search has already made and measures three periods.
+     - The hold bench makes no run that its search has already made and measures as few periods as its
+       accuracy needs.
      - CI run time
      - Met. Each hold run makes seven short transients (six search steps and the point), each two periods from the first rising edge, 24 to 43 s of CPU with every analog block extracted (``signoff sim`` at -40 C and 125 C, 1.62 V, 2026-12-23), and the whole CI run is recorded in the README.
 
@@ -192,8 +193,8 @@ Review of the landed IP
 
 With the specification built, the landed IP was read by two reviewers who had no part in it, one as an
 analog designer and one as an integrator. Their findings L1 to L6, and T1 from the review of the plan for
-the drawn reference, are below. The results were run with every analog block extracted (``signoff sim`` of
-the named bench on 2026-12-23, and the CI run recorded in the README), except where a row says otherwise.
+the drawn reference, are below. The results come from the final CI run recorded in the README (commit 1eeeea2,
+2026-12-23) with every analog block extracted, except where a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +232,7 @@ the named bench on 2026-12-23, and the CI run recorded in the README), except wh
        vss, so 20 mV of ripple at 20 MHz moved single periods by -5.4% to +6.4% at tt.
      - breaks hold under supply noise
      - The capacitor goes to vdd, so the mirror's gate follows the supply above the regulation loop's
-       crossover. The loop margins are unchanged (61.3 degrees at worst).
+       crossover. The loop margins stay above 61 degrees.
      - supply_ripple (project row)
      - Met. Under 20 mV at 3 MHz and 20 MHz and +50 mV and -50 mV steps with 1 ns edges, every period lies
        within -1.90% to +1.53% of the settled one at the three corners.
@@ -241,7 +242,8 @@ the named bench on 2026-12-23, and the CI run recorded in the README), except wh
      - The cause was traced to the comparators' trip point (design notes, Hold under mismatch). Three
        attempts either missed or cost range_code0, so none is adopted.
      - hold_mismatch (project row)
-     - Not met, pending with its figure and its attempts.
+     - Not met. Mean - 3 sigma is -4.41% at slow and -40 C and -4.13% at fast and 125 C in the final CI run,
+       pending with its attempts.
    * - L5
      - A reference clock that never toggles leaves code 32 and done low for ever, and a reference twice too
        fast ends at code 0 with done high.
@@ -273,7 +275,8 @@ Corner crossings
 Each block's shortest run was made once outside CI at the crossings that the ranges allow, with
 ``make review`` on 2026-12-23. The power runs take the whole circuit (code 22 held) with ct_core extracted in
 the same run, and it oscillated at every crossing. The ``dr_`` decks take the leaf cells from their schematics,
-because only the core as a whole is drawn.
+because they read devices inside the blocks. These runs were made before the reference blocks were drawn and
+were not rerun in this work.
 
 .. list-table::
    :header-rows: 1

@@ -9,101 +9,74 @@ Each timing node carries a 6-bit binary bank of switched cap_mim_m3_1 units. At 
 slow reference clock, and then holds the code.
 
 ```
- vref ─┬─ ct_bias (PTAT) ─> ct_ota ─> ct_ref (follower, string, regulated pfet mirror)
-       │                                 │ icharge          │ tail_a, tail_b
-       │     ┌──────────────── ct_core (drawn) ─────────────┴────────────────┐
-       └───> │ steer ─> node a ── C0 + ct_bank ──> ct_comp a ─┐               │
-             │       └> node b ── C0 + ct_bank ──> ct_comp b ─┴> ct_latch ──> clk ─> ct_outbuf ─> clk_out
+ vref ─┬─ ct_bias (PTAT) ─> ct_ota ─> ct_ref (follower, string, regulated pfet mirror, ready)
+       │                                 │ icharge          │ tail_a, tail_b         │ ready
+       │     ┌──────────────── ct_core ─────────────────────┴────────────────┐      │
+       └───> │ steer ─> node a ── C0 + ct_bank ──> ct_comp a ─┐               │      │
+             │       └> node b ── C0 + ct_bank ──> ct_comp b ─┴> ct_latch <──┼──────┘
+             │                                                    └──> clk ──┼─> ct_outbuf ─> clk_out
              └───────────────────────── g0 .. g5 <── ct_bankdrv <── code[5:0] ──────┘
  clk_ref, rst_n, en ─> ct_cal (SystemVerilog, on clk_out) ─> code[5:0], done
 ```
 
-The core (both comparators, the latch, both timing capacitors with their reset and steering switches, and
-both banks) is drawn by `layout/ct_core.tcl` and simulated extracted. The blocks around it (ct_bias, ct_ota,
-ct_ref, ct_bankdrv, ct_outbuf) are simulated from their schematics.
+Every analog block is drawn by a Magic script in layout/ and simulated extracted: the core (both
+comparators, the latch, both timing capacitors with their reset and steering switches, and both banks),
+ct_bias, ct_ota, ct_ref and ct_outbuf. ct_bankdrv is six kit buffers, and the vref decoupling and the
+estimated wiring between the blocks sit in spice/cold_tick.spice until the macro is assembled.
+
+ct_ref holds the latch until the reference is ready: a quarter copy of the mirror current must exceed twice
+the PTAT share, which it cannot with vref absent, and the rising edge is then delayed by about 0.4 us, past
+the reference's own overshoot. While the mirror is off, an nfet limits the follower's gate to one threshold
+above the mirror's drain, so ct_ota cannot drive it to the rail.
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every figure as min, typical and max over the corners, with plots.
-
-The schematic columns come from `signoff run signoff/cold_tick.toml` on 2026-12-23 at commit 9069ab1, before
-the core was drawn: leaf cells from xschem with junction areas, a 3.8 um unit and a 16 um C0, and estimated
-wire loads on the timing nodes (63 bottom plates and routing, 112 fF a node). The extracted columns come from
-the final CI run of .ci/run in a fresh clone of commit e814f50 on 2026-12-23 (see Run time), with ct_core
-extracted in the same run (3.52 um unit, 15.05 um C0) and the other blocks from their schematics. The corners
-are tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V,
-125 C). The hold and drift columns of the schematic run were made with the hold deck at a 1 ns step, the
-extracted ones at 0.25 ns (design notes, Drift on the extracted core).
-
-| row | limit | tt, schematic | tt, extracted core | slow, schematic | slow, extracted core | fast, schematic | fast, extracted core |
-|---|---|---|---|---|---|---|---|
-| lock, function_typical: error after trim, 1 us window (trim code) | within ±5% | +0.36% (21) | -0.33% (22) | +1.38% (10) | -0.31% (10) | -0.35% (36) | -1.02% (38) |
-| hold: error against 32 MHz at the nine points of temperature and supply | within ±4% | -0.91% to +0.94% | -1.93% to +0.19% | -1.35% to +0.36% | -2.71% to +0.40% | -1.92% to +0.15% | -2.46% to +0.10% |
-| drift from the trimmed frequency (stretch, not met) | within ±1.5% | -1.48% to +0.38% | -1.67% to +0.45% | -1.40% to +0.17% | -1.97% to +1.16% | -1.91% to +0.15% | -2.19% to +0.38% |
-| range_code0 | at least 42 MHz | 58.10 MHz | 55.13 MHz | 45.15 MHz | 43.14 MHz | 73.17 MHz | 71.31 MHz |
-| range_code63 | at most 24 MHz | 16.97 MHz | 17.85 MHz | 12.81 MHz | 13.51 MHz | 22.44 MHz | 23.37 MHz |
-| carry_monotonic: smallest major-carry step | above 0 | 1.76% | 1.30% | 1.78% | 1.41% | 1.66% | 1.37% |
-| carry_mismatch: smallest step over ten seeds | above 0 | 1.65% | 1.21% |  |  |  |  |
-| startup: slowest of enable step, supply ramp, late vref | at most 2 us | 0.34 us | 0.34 us | 0.44 us | 0.43 us | 0.30 us | 0.30 us |
-| stability: smaller of the OTA and mirror loop margins | at least 45 deg | 62.7 deg | 62.7 deg | 58.6 deg | 58.6 deg | 67.0 deg | 67.0 deg |
-| power, trim code held | below 0.9 mW | 0.582 mW | 0.591 mW |  |  |  |  |
-| jitter: rms period jitter, estimate (stretch, not met) | at most 20 ps |  | 30.3 ps |  | 24.4 ps |  | 56.8 ps |
-
-The model rows, from the model bench of the same final CI run. Every figure is a model figure except
-agreement, which sets the model against the whole circuit with the core extracted, run by the same bench.
-values.csv labels these rows "schematic", as it does every row of cold_tick.toml, though ct_core is
-extracted in the run.
+All figures below come from the final CI run, `.ci/run` in a fresh clone of commit 1eeeea2 with an empty
+HOME on 2026-12-23 (see Run time), with every analog block extracted in the same run. The corners are tt
+(1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 125 C).
+Rows of the locked limits come first, then the project's own rows of signoff/cold_tick.toml, then each drawn
+block's own configuration. The datasheet, doc/datasheet.md, carries the other figures, the conditions and
+the plots.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock_model: error after trim, 1 ms window (trim code) | within ±1.5% | -0.23% (22) | -0.64% (10) | +0.32% (37) |
-| model_steps: each of the 63 steps (not met) | 0.3% to 2.5% | 1.09% to 3.20% | 1.10% to 3.37% | 1.01% to 3.25% |
-| agreement: worst of codes 0, 21, 42, 63 | within ±2% | -0.47% | -0.67% | -0.57% |
+| function_typical, lock: error after trim, 1 us window, logic in the loop | within ±5% | -0.73% | -0.61% | -0.38% |
+| hold: error against 32 MHz after a trim at 27 C and 1.8 V, nine points of temperature and supply | within ±4% | -2.41% to -0.17% | -2.97% to +0.40% | -1.95% to +0.90% |
+| drift from the trimmed frequency, same points (stretch, not met) | within ±1.5% | -1.77% to +0.48% | -2.15% to +1.25% | -2.36% to +0.47% |
+| range_code0 | at least 42 MHz | 54.90 MHz | 43.05 MHz | 70.35 MHz |
+| range_code63 | at most 24 MHz | 17.83 MHz | 13.52 MHz | 23.20 MHz |
+| carry_monotonic: smallest major-carry step | above 0 | 1.42% | 1.59% | 1.41% |
+| carry_mismatch: smallest step over ten seeds | above 0 | 1.27% | | |
+| startup: slowest of enable step, supply ramp and late vref, to every period within 4% | at most 2 us | 1.01 us | 1.35 us | 1.00 us |
+| stability: smaller of the OTA and mirror loop margins | at least 45 deg | 63.3 deg | 61.3 deg | 65.8 deg |
+| power, code 22 held | below 0.9 mW | 0.602 mW | | |
+| lock_model: error after trim, 1 ms window (model) | within ±1.5% | -0.67% | -0.26% | -0.32% |
+| model_steps: each of the 63 steps (model, not met, out of reach in the lock) | 0.3% to 2.5% | 1.09% to 3.17% | 1.08% to 3.47% | 0.99% to 3.25% |
+| agreement: worst of codes 0, 21, 42, 63, model against the extracted circuit | within ±2% | -0.36% | +0.62% | -0.38% |
+| jitter: rms period jitter, estimate from .noise (stretch, not met) | at most 20 ps | 30.0 ps | 23.3 ps | 56.3 ps |
+| logic_bench, logic_reset: failed cases of 13, unknown outputs after reset (Icarus) | 0 | 0, 0 | | |
+| flow_setup, flow_hold, flow_route: ct_cal at 85 MHz, ss and ff corners, 5% derate (OpenROAD) | at least 0 ns, 0 ns, no violation | 0.915 ns, 0.136 ns, 0 | | |
+| startup_overspeed: largest period's frequency over the settled one, every start-up case | at most 10% | +0.35% | +0.46% | +0.11% |
+| startup_no_vref: crossings of clk_out with vref at 0 V | 0 | 0 | 0 | 0 |
+| supply_ripple: each period against the settled one, 20 mV at 3 and 20 MHz, ±50 mV steps | within ±4% | -1.90% to +1.28% | -1.23% to +1.53% | -1.18% to +1.15% |
+| hold_mismatch: mean ± 3 sigma of ten seeds at 1.62 V (not met) | within ±4% | | -4.41% to +0.46% | -4.13% to -0.38% |
+| core_code0 (ct_core.toml): the core alone at code 0, fed with ct_ref's currents | at least 42 MHz | 55.99 MHz | 43.54 MHz | 71.80 MHz |
+| bias_start (ct_bias.toml): iptat at half its settled value after enable or a supply ramp | at most 1 us | 0.28 us | 0.39 us | 0.25 us |
+| ota_gain (ct_ota.toml): open-loop DC gain at the string's operating point | at least 60 dB | 69.6 dB | 67.2 dB | 61.7 dB |
+| ref_copies (ct_ref.toml): spread of icharge, tail_a and tail_b, mean + 3 sigma of ten seeds | at most 6% | 4.85% | | |
+| outbuf_edge (ct_outbuf.toml): 10% to 90% rise and fall into 100 fF | at most 0.5 ns | 0.31, 0.20 ns | 0.46, 0.24 ns | 0.25, 0.19 ns |
 
-The logic and flow rows, from the same run, with no analog corner:
+Every drawn block passes DRC in KLayout and Magic and matches LVS in its own configuration, each of which ends
+SIGNOFF PASS. Their sizes are in the datasheet. signoff/cold_tick.toml ends SIGNOFF OPEN, with hold_mismatch and
+model_steps open and listed in signoff/pending. Its values.csv labels these rows "schematic", though the run
+folders' cells.spice holds the extracted netlist of every drawn block (read for the hold bench).
 
-| row | limit | figure |
-|---|---|---|
-| logic_bench: failed cases of the self-checking bench (13 cases) | 0 | 0 |
-| logic_reset: outputs unknown after reset | 0 | 0 |
-| flow_setup: worst setup slack at 85 MHz, slow and fast corners, 5% derate | at least 0 ns | 0.915 ns |
-| flow_hold: worst hold slack | at least 0 ns | 0.136 ns |
-| flow_route: routing DRC, antenna and electrical violations | 0 | 0 |
+![drawn blocks](doc/blocks.png)
 
-The hold bench trims by period measurement at 27 C and 1.8 V at each process corner (the nearer of the
-searched code and the next one up) and then measures at the run's own temperature and supply, nine points a
-corner. The sizes were chosen for the extracted core, so the schematic with no wire load is not a sign-off
-netlist: at the final sizes it gives 27.1 MHz at code 63 at fast (`signoff sim ... --schematic`, 2026-12-23).
-Both range rows keep about 2.5% of margin on the extracted core rather than the planned 5%, because the step
-at the slow corner's trim code is held at 2.6% while the comparator delay stays above plan (design notes).
-
-| core, extracted | figure |
-|---|---|
-| size | 9337 um² (173.4 by 53.9 um), see doc/ct_core.png |
-| DRC (KLayout and Magic), LVS, extraction | zero errors, match, done in `signoff run signoff/ct_core.toml` |
-| core_code0, the core with the reference blocks from their schematics | 55.06, 43.09 and 71.30 MHz at tt, slow and fast (at least 42 MHz); held open in signoff/pending because the blocks around the core are not drawn |
-| wiring on each timing node (extraction) | 78 fF to vss, 22 fF to the gate lines, and 127 fF to the 63 units' top plates (about 2 fF each, in series with each switch) |
-
-![drawn core](doc/ct_core.png)
-
-The layout picture is made from the GDS by `make picture`. The banks sit left and right, each an 8 x 8 array
-of units inside a ring of dummies with each bit's units about the array's centre. The comparators and the
-latch sit between them at the bottom and the timing capacitors above.
-
-## Mismatch
-
-All mismatch runs are at tt on the extracted core with ten fixed seeds.
-
-| run | figure | ten seeds |
-|---|---|---|
-| range, carry_mismatch row (final CI run) | code 0 | 53.82 to 58.13 MHz |
-| | code 63 | 17.42 to 19.00 MHz |
-| | smallest major-carry step | 1.21% |
-| `make mismatch`, 2026-12-23 | hold error at -40 C, 1.8 V | -2.09% to +0.89% (sigma 0.84%) |
-| | hold error at 125 C, 1.8 V | -1.46% to +0.68% (sigma 0.77%) |
-| | duty cycle of clk_out at -40 C and 125 C | 49.0% to 53.1% (sigma 1.0% and 1.5%) |
-
-Which device pairs set which figure is in doc/design_notes.rst.
+The picture shows, left to right, ct_core, ct_bias, ct_ota, ct_ref and ct_outbuf at one scale, made from the
+GDS by `make picture` (doc/ct_core.png shows the core alone). In the core the banks sit left and right, each an
+8 x 8 array of units inside a ring of dummies with each bit's units about the array's centre, and the
+comparators and the latch sit between them at the bottom with the timing capacitors above.
 
 ## Model
 
@@ -123,17 +96,19 @@ missing or garbled outputs to known answers.
 
 `make model-records` runs the model bench at each corner and writes doc/model_records.rst (the 64-code
 curves, the trim against a reference off by -5% to +5%, the step against the bank's sizing and the charging
-current's drift) and the logic bench's curves in tests/cases/. The records of 2026-12-23: the trim with an
-exact reference lands -0.23%, -0.64% and +0.32% off at tt, slow and fast; with the reference off by ±2% it
-lands within -2.13% to +1.74% at tt, -3.15% to +2.00% at slow and -2.59% to +1.85% at fast.
+current's drift) and the logic bench's curves in tests/cases/. The committed records were made on
+2026-12-23 with the core extracted and the reference blocks from their schematics, before ct_ref gained its
+ready output, and were not rerun in this work.
 
 The step row is not met: a binary bank with uniform units makes the step at code 0 about one unit's
-capacitance over the node's, 3.2% to 3.4%. Raising C0 to bring it to 2.5% costs range_code0 (31.5 MHz at
-slow), and cutting the unit costs range_code63 (28.2 MHz at fast); the three attempts are in the design notes.
+capacitance over the node's. The lock carries it as out of reach with three attempts, which are also in the
+design notes.
 
-The jitter bench, benches/jitter.sp, runs `.noise` on the extracted core at the comparator's trip point,
+The jitter bench, benches/jitter.sp, runs `.noise` on the extracted blocks at the comparator's trip point,
 integrates the comparator's and the charging current's noise and prints an rms period jitter, labelled an
-estimate since ngspice has no periodic noise analysis. The kit's poly resistors carry thermal noise only.
+estimate since ngspice has no periodic noise analysis. The kit's poly resistors carry thermal noise only. Their
+share of the charging current's noise is read on ct_ref's schematic by `make review` (dr_string_noise),
+because the extracted cell no longer names them.
 
 ## Calibration logic
 
@@ -170,14 +145,14 @@ window of one period the target is 64.
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells: ct_bias, ct_ota, ct_ref, ct_comp, ct_latch, ct_timing, ct_unit, ct_outbuf |
+| xschem/ | leaf cells and their symbols: ct_bias, ct_ota, ct_ref, ct_comp, ct_latch, ct_timing, ct_unit, ct_outbuf |
 | spice/ | ct_bank, ct_core, ct_bankdrv and the top cell cold_tick |
-| layout/ | the core's Magic script and the picture script |
+| layout/ | one Magic script a drawn block (ct_bias, ct_ota, ct_ref, ct_outbuf, and ct_core's assembly with one file for each block it draws), the shared drawing procedures in draw.tcl, and the picture script |
 | rtl/ | ct_cal and the d_cosim wrapper ct_cal_cosim |
-| benches/ | ngspice decks for the sign-off rows and the design-review runs, and the logic bench's script |
+| benches/ | ngspice decks for the sign-off rows, the drawn blocks' rows and the design-review runs, the clock measurement of the startup and ripple decks, and the logic bench's script |
 | model/ | the error model, its bench and the records generator |
 | flow/ | the OpenROAD flow's configuration and constraints for ct_cal, and its script |
-| signoff/ | sign-off configurations (the whole circuit, and the drawn core), the locked limits and the pending list |
+| signoff/ | sign-off configurations (the whole circuit, and each drawn block alone), the locked limits and the pending list |
 | review/ | configurations of the design-review, crossing and mismatch runs |
 | tests/ | pytest tests of the benches' and the model's own measurements; logic/, ct_cal's testbenches; cases/, the logic bench's curves (generated); faults/, the planted faults' patches |
 | doc/ | datasheet, design review table, design notes, model records (generated), the plot script and plots |
@@ -191,40 +166,42 @@ Verilator, Icarus, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, a
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells into build/netlist, builds ct_cal for d_cosim into build/cosim and draws the core into build/layout |
-| `make test` | the project's test command: builds everything and runs the pytest tests |
-| `make layout` | runs layout/ct_core.tcl in Magic, writing build/layout/ct_core.gds |
-| `make picture` | remakes doc/ct_core.png from the GDS with KLayout |
-| `make sim` | the trim bench at tt |
+| `make` | netlists the xschem cells into build/netlist, builds ct_cal for d_cosim into build/cosim and draws every block into build/layout |
+| `make test` | the project's test command: installs the Python packages where missing, builds everything and runs the pytest tests |
+| `make layout` | runs each block's script in Magic, writing build/layout/CELL.gds |
+| `make picture` | remakes doc/ct_core.png and doc/blocks.png from the GDS with KLayout |
+| `make sim` | installs the Python packages where missing, builds everything and runs the trim bench at tt |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
-| `make review` | the design-review runs and corner crossings, logs in build/review |
-| `make mismatch` | the hold bench with ten seeds at tt at -40 C and 125 C, and the duty cycle of clk_out |
+| `make review` | the design-review runs and corner crossings, logs in build/review; their decks read devices inside the reference blocks, so they take those blocks from their schematics |
+| `make mismatch` | the hold bench with ten seeds at tt at -40 C and 125 C with every analog block extracted, and the duty cycle of clk_out |
 | `make model-records` | the model bench at each corner, writing doc/model_records.rst and tests/cases/ |
 | `make flow` | ct_cal through the OpenROAD flow into build/flow |
 | `make plots` | the datasheet's plots from build/signoff/cold_tick/spec/values.csv and build/model-records |
 
-`.ci/run` checks for the tools, installs make and the Python packages where missing, runs `make test`, runs
+`.ci/run` checks for the tools, installs make where missing, runs `make test`, runs
 `signoff run` whole on each configuration in signoff/, prints `signoff/pending`, and prints its elapsed and
 CPU time and `nproc`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification at each corner, and
-DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means
+DRC, LVS and extraction of each drawn block. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
 The four planted faults, each a patch applied to a copy, were caught in the final CI run:
 
 | fault | slip | caught by |
 |---|---|---|
-| ota_miller_on_diode | ct_ota's Miller capacitor on the mirror's diode side | stability: -57.4, -55.5 and -58.3 deg at tt, slow and fast |
-| bank_unit_on_wrong_bit | one bit-4 unit on bit 3's gate line in the layout script | LVS of ct_core.toml |
-| bankdrv_bits_crossed | the drivers of bits 4 and 5 crossed in ct_bankdrv, so code 21 runs as code 37 | agreement: 31.6%, 32.1% and 30.3% at tt, slow and fast |
-| logic_tie_inverted | ct_cal's tie rule inverted | logic_bench: 1 failure (the tie case gives code 21, expected 20) |
+| ota_miller_on_diode | a via stack in ct_ota's layout script that ties the Miller capacitor to the mirror's diode side | stability: -56.2, -54.2 and -57.2 deg at tt, slow and fast |
+| bank_unit_on_wrong_bit | one bit-4 unit on bit 3's gate line in the bank's layout script | LVS of ct_core.toml |
+| bankdrv_bits_crossed | the drivers of bits 4 and 5 crossed in ct_bankdrv, so code 21 runs as code 37 | agreement: 31.4%, 31.9% and 30.5% at tt, slow and fast |
+| logic_tie_inverted | ct_cal's tie rule inverted | logic_bench: 1 failure (the tie case) |
 
 ## Run time
 
-The final `.ci/run` in a fresh clone of commit e814f50 with an empty HOME on 2026-12-23 took 839 s and 81.1
+The final `.ci/run` in a fresh clone of commit 1eeeea2 with an empty HOME on 2026-12-23 took 1273 s and 129.5
 CPU-minutes (user and system) with nproc 8, as .ci/run printed them. The longest runs are the trim bench (18 us
-with ct_cal in Verilator, 10 to 16 minutes a corner), the start-up bench (three cases in turn, about 4 minutes
-a corner), the hold bench's 27 points and the range bench's 13 runs. CI aims at 30 minutes and must land
-within 120 minutes on a machine with 2 cores, so its CPU time is kept under 150 CPU-minutes.
+with ct_cal in Verilator, 14 to 16 minutes a corner), the hold bench's 27 points and the 20 seeds of
+hold_mismatch (25 to 55 s each, 30 minutes in all), the range bench's 13 runs (11 minutes), and the start-up
+and ripple benches (3 to 5 minutes a corner each), as timed from the run folders. CI aims at 30 minutes and must land within 120 minutes on a machine with 2 cores, so
+its CPU time is kept under 150 CPU-minutes. The first fresh-clone run with every block extracted took 169.9
+CPU-minutes, and the hold and range decks were shortened (design notes, CI time with every block extracted).

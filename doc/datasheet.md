@@ -15,14 +15,19 @@ approximation.
 ## Block diagram
 
 ```
- vref ─┬─ ct_bias (PTAT) ─> ct_ota ─> ct_ref (follower, string, regulated pfet mirror)
-       │                                 │ icharge          │ tail_a, tail_b
-       │     ┌──────────────── ct_core (drawn) ─────────────┴────────────────┐
-       └───> │ steer ─> node a ── C0 + ct_bank ──> ct_comp a ─┐               │
-             │       └> node b ── C0 + ct_bank ──> ct_comp b ─┴> ct_latch ──> clk ─> ct_outbuf ─> clk_out
+ vref ─┬─ ct_bias (PTAT) ─> ct_ota ─> ct_ref (follower, string, regulated pfet mirror, ready)
+       │                                 │ icharge          │ tail_a, tail_b         │ ready
+       │     ┌──────────────── ct_core ─────────────────────┴────────────────┐      │
+       └───> │ steer ─> node a ── C0 + ct_bank ──> ct_comp a ─┐               │      │
+             │       └> node b ── C0 + ct_bank ──> ct_comp b ─┴> ct_latch <──┼──────┘
+             │                                                    └──> clk ──┼─> ct_outbuf ─> clk_out
              └───────────────────────── g0 .. g5 <── ct_bankdrv <── code[5:0] ──────┘
  clk_ref, rst_n, en ─> ct_cal (SystemVerilog, on clk_out) ─> code[5:0], done
 ```
+
+
+ct_ref holds the latch until the reference is ready, so the first period after enable, a supply ramp or a late
+vref is never faster than the settled clock, and with vref absent clk_out stays still.
 
 ## Ports
 
@@ -32,7 +37,7 @@ The analog macro `cold_tick`:
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | vref | input | 0.45 V reference, from a source of up to 1 kohm; 2 pF of MIM decoupling is inside |
-| en | input | enable, active high; low stops the clock and resets both timing nodes |
+| en | input | enable, active high; low stops the clock and resets both timing nodes, and after it rises the clock starts once the reference is ready |
 | code0 .. code5 | input | bank code, 0 is the highest frequency |
 | clk_out | output | the clock, full swing, rated into 100 fF |
 
@@ -68,33 +73,25 @@ target and window are static inputs, set before en rises. The target is 2 × 32 
 
 ## Electrical characteristics
 
-Figures over the three corners: tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V, -40 C) and
-fast (ff, resistors and capacitors low, 1.98 V, 125 C). The source column says where each figure comes from.
-"Extracted core" means the whole circuit with ct_core extracted from its layout and ct_bias, ct_ota, ct_ref,
-ct_bankdrv and ct_outbuf from their schematics, in `signoff run signoff/cold_tick.toml` of the CI run
-named under Runs. "Model" means the Python model built from block runs on the extracted core in the same run.
+The sign-off figures at tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V, -40 C) and fast
+(ff, resistors and capacitors low, 1.98 V, 125 C) are in the README's results table, from the final CI run
+with every analog block extracted. This table gives the figures that no row holds. The source column says
+where each comes from.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| frequency error after trim, 1 µs window (lock, function_typical) | f_ref 1 MHz, logic in the loop | -1.02 (fast) | -0.33 | -0.31 (slow) | % | extracted core, CI |
-| trim code | same | 10 (slow) | 22 | 38 (fast) | | extracted core, CI |
-| frequency error after trim, 1 ms window (lock_model) | f_ref 32.768 kHz, window 32 | -0.64 (slow) | -0.23 | +0.32 (fast) | % | model, CI |
-| error against 32 MHz, code held (hold) | trimmed at 27 C, 1.8 V; -40, 27, 125 C; 1.62, 1.8, 1.98 V | -2.71 (slow, -40 C, 1.62 V) | -1.93 to +0.19 | +0.40 (slow, 125 C, 1.98 V) | % | extracted core, CI |
-| drift from the trimmed frequency (stretch, ±1.5% not met) | same | -2.19 (fast, 125 C, 1.62 V) | -1.67 to +0.45 | +1.16 (slow, 125 C, 1.98 V) | % | extracted core, CI |
-| frequency at code 0 (range_code0) | | 43.14 (slow) | 55.13 | 71.31 (fast) | MHz | extracted core, CI |
-| frequency at code 63 (range_code63) | | 13.51 (slow) | 17.85 | 23.37 (fast) | MHz | extracted core, CI |
-| smallest fall across a major carry (carry_monotonic) | codes 0/1, 1/2, 3/4, 7/8, 15/16, 31/32 | 1.30 (tt) | 1.30 | 1.41 (slow) | % | extracted core, CI |
-| smallest fall across a major carry, ten mismatch seeds (carry_mismatch) | tt | 1.21 | | | % | extracted core, CI |
-| step between neighbouring codes (model_steps, 2.5% not met) | codes 0 to 63 | 1.01 (fast, code 31 to 32) | 1.09 to 3.20 | 3.37 (slow, code 0 to 1) | % | model, CI |
-| model against the whole circuit (agreement) | codes 0, 21, 42, 63, worst | -0.67 (slow) | -0.47 | -0.47 (tt) | % | model against extracted core, CI |
-| start-up, from the event to full-swing oscillation (startup) | enable step, supply ramp, late vref | 0.065 (tt, late vref) | 0.34 | 0.43 (slow, supply ramp) | µs | extracted core, CI |
-| phase margin, smaller of the two loops (stability) | ct_ota loop and mirror loop | 58.6 (slow) | 62.7 | 67.0 (fast) | deg | schematic blocks, CI |
-| supply power, code 22 held (power) | tt only | | 0.591 | | mW | extracted core, CI |
-| rms period jitter, estimate (stretch, 20 ps not met) | trim code | 24.4 (slow) | 30.3 | 56.8 (fast) | ps | .noise on the extracted core, CI |
-| duty cycle of clk_out | tt, ten mismatch seeds, -40 C and 125 C | 49.0 | | 53.1 | % | extracted core, make mismatch (issue 6) |
-| ct_cal setup slack at 85 MHz (flow_setup) | ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 0.915 | | | ns | routed, CI |
-| ct_cal hold slack (flow_hold) | same | 0.136 | | | ns | routed, CI |
-| ct_cal routing and DRC violations (flow_route) | | | 0 | | | routed, CI |
+| trim code, 1 µs window | f_ref 1 MHz, logic in the loop | 10 (slow) | 22 | 37 (fast) | | extracted, trim bench of the final CI run |
+| start-up time, enable step | to every period within 4% of the settled one | 0.97 (tt, fast) | 0.97 | 1.35 (slow) | µs | extracted, startup bench of the final CI run |
+| start-up time, supply ramp with en high | same | 1.00 (fast) | 1.01 | 1.26 (slow) | µs | same |
+| start-up time, vref 300 ns after vdd and en | same, from vref | 0.43 (fast) | 0.53 | 0.66 (slow) | µs | same |
+| hold error with ten mismatch seeds | tt, 1.8 V, -40 C and 125 C | -2.02 (-40 C) | | +0.93 (125 C) | % | extracted, `make mismatch`, 2026-12-23 |
+| duty cycle of clk_out, ten mismatch seeds | tt, 1.8 V, -40 C and 125 C | 49.5 | | 52.9 | % | extracted, `make mismatch`, 2026-12-23 |
+| duty cycle of clk_out, ten mismatch seeds | slow and fast, 1.62 V, corner's temperature | 49.4 | | 53.2 | % | extracted, hold_mismatch in the final CI run |
+| charging current into the core | | 36.42 (slow) | 42.19 | 49.79 (fast) | µA | ct_ref extracted, its reference bench, 2026-12-23 |
+| comparator tail current | | 35.92 (slow) | 42.49 | 50.90 (fast) | µA | same |
+| PTAT current of ct_bias | | 7.30 (slow) | 9.92 | 14.05 (fast) | µA | ct_bias extracted, bias bench of the final CI run |
+| string's share of the charging current's noise, 10 kHz to 100 MHz | tt | | 0.84 (res_high_po), 0.15 (res_generic_po) | | % | ct_ref schematic, `make review` (dr_string_noise) |
+| ct_cal placed and routed | sky130hd, 85 MHz | | 164.7 µm square, 1740 cells before fill | | | flow bench of the final CI run |
 
 ## Calibration
 
@@ -110,7 +107,7 @@ If en falls before done, the oscillator stops and the search restarts from bit 5
 the code is held until the next reset. A count that saturates (17 bits a counter) still reads as too fast.
 
 The trim lands on the code nearest 32 MHz, so its error after trim is at most half the step at that code
-plus one count of the window. The hold figures above include that error, since the hold bench trims at 27 C
+plus one count of the window. The hold figures in the README include that error, since the hold bench trims at 27 C
 and 1.8 V and then measures at each temperature and supply.
 
 The trim follows the reference: with clk_ref off by -2% or +2%, the model's search in a 1 ms window lands
@@ -119,51 +116,58 @@ the reference phase each, Model records in doc/model_records.rst from `make mode
 
 ## Plots
 
+The plots are made by `make plots` (doc/plots.py) from the final CI run of the README (`.ci/run` in a fresh clone
+of commit 1eeeea2, 2026-12-23), with every analog block extracted.
+
 ![frequency against code](frequency_code.png)
 
-Frequency against code at the three corners, lines from the model and circles from the whole circuit with the core extracted at codes 0, 21, 42 and 63, both from the model bench of the final CI run (`.ci/run` in a fresh clone of commit e814f50, 2026-12-23).
+Frequency against code at the three corners, lines from the model and circles from the whole circuit at codes
+0, 21, 42 and 63, both from the model bench.
 
 ![hold error against temperature](hold.png)
 
 Error against 32 MHz after a trim at 27 C and 1.8 V, at each temperature and supply, for each process
-corner, extracted core, hold bench of the final CI run (`.ci/run` in a fresh clone of commit e814f50, 2026-12-23).
+corner, from the hold bench.
 
-![start-up from enable](startup.png)
+![start-up by case](startup.png)
 
-Time to the start of full-swing oscillation for each start-up case, extracted core, start-up bench of the final CI run (`.ci/run` in a fresh clone of commit e814f50, 2026-12-23); the limit is 2 µs.
+Start-up time for each case, from the event to the edge after which every period stays within 4% of the
+settled one, from the startup bench. The limit is 2 µs.
 
 ## Layout
 
-The drawn core (both comparators, the latch, both timing capacitors with their reset and steering switches,
-and both banks) measures 173.4 µm by 53.9 µm (9337 µm²). It is drawn by `layout/ct_core.tcl`. Its DRC (KLayout
-and Magic) is clean and its LVS matches in `signoff run signoff/ct_core.toml`. ct_bias, ct_ota, ct_ref,
-ct_bankdrv and ct_outbuf are not drawn. ct_cal places and routes in the stock OpenROAD flow on a
-164.7 µm by 164.7 µm sky130hd floorplan (27133 µm², 1740 cells before fill, 49% of the core in cells).
+Every analog block is drawn by its own Magic script in layout/ from the kit's device generators, and each
+passes DRC in KLayout and Magic and matches LVS in its own configuration of kind analog in the final CI run.
 
-![drawn core](ct_core.png)
+| block | size | area | extracted wiring | matching |
+|---|---|---|---|---|
+| ct_core | 173.4 µm by 53.9 µm | 9337 µm² | 1085 fF | bank units common-centroid with a ring of dummies, comparator pairs ABBA, the two halves mirrored |
+| ct_bias | 71.6 µm by 35.6 µm | 2546 µm² | 385 fF | the unit device between the halves of the K device in one row with dummies, pfet mirror copies point-symmetric with dummies, resistor strips in series between dummy strips |
+| ct_ota | 36.3 µm by 16.4 µm | 596 µm² | 99 fF | input pair and nfet mirror each ABBA with dummies, nulling resistor between dummy strips |
+| ct_ref | 67.5 µm by 35.4 µm | 2388 µm² | 389 fF | the four mirror copies common-centroid in one row with dummies, PTAT units about the diode, both string resistors in strips between dummy strips |
+| ct_outbuf | 3.8 µm by 9.4 µm | 36 µm² | 6 fF | |
+
+ct_bankdrv is six kit buffers and stays a netlist until the macro is assembled. ct_cal places and routes alone
+in the stock OpenROAD flow, on a 164.7 µm square sky130hd floorplan with 49% of its core in cells.
+
+![drawn blocks](blocks.png)
+
+Left to right: ct_core, ct_bias, ct_ota, ct_ref and ct_outbuf at one scale, from `make picture`.
 
 ## Not yet met
 
-From `signoff/pending`, with the figures of the final CI run:
-
-| item | limit | figure | state |
-|---|---|---|---|
-| model_steps | each step 0.3% to 2.5% of frequency | 3.20%, 3.37% and 3.25% at code 0 to 1 (tt, slow, fast); 30 of 189 steps above 2.5% | not met; three attempts in the design notes |
-| drift (stretch) | within ±1.5% of the trimmed frequency | -2.19% at fast, 125 C, 1.62 V; -1.97% at slow and -1.67% at tt, both -40 C, 1.62 V | not met; four attempts in the design notes |
-| jitter (stretch, estimate) | at most 20 ps rms | 30.3, 24.4 and 56.8 ps at tt, slow and fast | not met; three attempts in the design notes, the best 28.4 ps at fast on the schematic at a cost to range_code0 |
-| comparator delay (plan) | 2 t_d at most 1.6 ns at slow | t_d 1.78 ns at slow (design-review run) | not met; range_code0 met through a smaller C0 |
-| range margin (plan) | about 5% on both range rows | 2.7% at code 0, slow and 2.7% at code 63, fast | not met |
-
-Only ct_core is drawn; ct_bias, ct_ota, ct_ref, ct_bankdrv and ct_outbuf are simulated from their schematics,
-and ct_cal is placed and routed alone, not with the analog macro. The jitter figure is an estimate from
-`.noise` at the trip point, since ngspice has no periodic noise analysis.
+signoff/pending lists what is not met, with its figure and its attempts: model_steps and hold_mismatch among
+the rows, the drift and jitter stretch rows, and the plan's comparator delay and range margin. The jitter figure
+is an estimate from `.noise` at the trip point, since ngspice has no periodic noise analysis.
 
 ## Runs
 
-- Final CI run: `.ci/run` in a fresh clone of commit e814f50 with an empty HOME, 2026-12-23, 839 s, 81.1
-  CPU-minutes, nproc 8. `signoff run signoff/cold_tick.toml` ended SIGNOFF OPEN (model_steps open), and
-  `signoff run signoff/ct_core.toml` ended SIGNOFF PASS. All figures above marked CI come from it.
-- Its `build/signoff/cold_tick/spec/values.csv` and the model bench's records in the same run made the plots,
-  with `python3 doc/plots.py` (`make plots` reads the same file and `make model-records`).
-- The duty cycle comes from `make mismatch` of issue 6 (hold deck at a 1 ns step, 2026-12-23).
-- The layout picture comes from `make picture`.
+- Final CI run: `.ci/run` in a fresh clone of commit 1eeeea2 with an empty HOME, 2026-12-23, 1273 s, 129.5
+  CPU-minutes, nproc 8. `signoff run signoff/cold_tick.toml` ended SIGNOFF OPEN (model_steps and hold_mismatch
+  open), and the configurations of ct_core, ct_bias, ct_ota, ct_ref and ct_outbuf each ended SIGNOFF PASS.
+- Its `build/signoff/cold_tick/spec/values.csv` and the model bench's records in the same run made the plots
+  with `python3 doc/plots.py`.
+- `make mismatch` ran on 2026-12-23 on the hold deck of commit b724060 (two periods from the first rising edge),
+  with every analog block extracted.
+- The currents of ct_ref come from `signoff sim signoff/ct_ref.toml reference --samples 0`, 2026-12-23.
+- The layout pictures come from `make picture`.
