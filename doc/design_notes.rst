@@ -321,10 +321,8 @@ schematics, on 2026-12-23. Three causes were found in turn.
    as the pfet mirror conducts. iptat then rises to its settled value with at most +1% at tt and fast, and
    +12% (enable step) and +19% (supply ramp) at slow (ct_bias alone, extracted).
 
-With all three, no period after any start-up case is more than 0.46% above the settled frequency, the clock
-settles within 4% in at most 1.35 us (slow, enable step), and with vref held at 0 V ready stays low and
-clk_out stays still (startup, startup_overspeed and startup_no_vref rows in the final CI run of the README,
-every analog block extracted).
+With all three, the startup, startup_overspeed and startup_no_vref rows are met at every corner in the final
+CI run of the README, with every analog block extracted.
 
 Approach of ct_bias to its settled current
 ------------------------------------------
@@ -420,8 +418,8 @@ ct_ref's 35 um MIM held the mirror's regulated drain to vss. Above the regulatio
 13 MHz) the follower that drives the common gate then held that gate still while the supply moved, so the
 mirror's Vsg took the ripple. The review measured -5.4% to +6.4% on single periods under 20 mV at 20 MHz at tt.
 The capacitor's bottom plate now goes to vdd, so above the crossover the gate follows the supply. The
-supply_ripple row (20 mV at 3 MHz and 20 MHz, +50 mV and -50 mV steps with 1 ns edges) gives -1.90% to +1.53%
-at the three corners in the final CI run. The ripple bench was not run on the design before the change.
+supply_ripple row (20 mV at 3 MHz and 20 MHz, +50 mV and -50 mV steps with 1 ns edges) is met at every corner
+in the final CI run. The ripple bench was not run on the design before the change.
 
 Spread of ct_ref's copies
 -------------------------

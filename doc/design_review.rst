@@ -215,8 +215,7 @@ the drawn reference, are below. The results come from the final CI run recorded 
        until the reference is ready (a current comparison that vref must pass, then about 0.4 us of delay).
        ct_bias's start-up kick, which overshot by up to +275%, now stops as soon as the mirror conducts.
      - startup_overspeed (project row)
-     - Met. The largest period excess over the settled frequency in the enable, supply-ramp and late-vref
-       cases is 0.35%, 0.46% and 0.11% at tt, slow and fast.
+     - Met at every corner (figures in the README's results table).
    * - L2
      - The start-up row took the second full-swing edge and passed inside the burst of L1, and with vref at
        0 V the clock free-ran with a 30 mV swing.
@@ -225,8 +224,7 @@ the drawn reference, are below. The results come from the final CI run recorded 
        measured by benches/clock_measure.py with known-answer tests (a burst, a late settle, a dead
        oscillator, both orders of two bursts). A case with vref at 0 V counts clk_out's crossings.
      - startup; startup_no_vref (project row); tests/test_clock_measure.py
-     - Met. Start-up takes at most 1.01, 1.35 and 1.00 us at tt, slow and fast, and clk_out does not move
-       with vref absent.
+     - Met at every corner, and clk_out does not move with vref absent (README's results table).
    * - L3
      - ct_ref's 35 um MIM held the mirror's regulated drain, and through its follower the common gate, to
        vss, so 20 mV of ripple at 20 MHz moved single periods by -5.4% to +6.4% at tt.
@@ -234,16 +232,15 @@ the drawn reference, are below. The results come from the final CI run recorded 
      - The capacitor goes to vdd, so the mirror's gate follows the supply above the regulation loop's
        crossover. The loop margins stay above 61 degrees.
      - supply_ripple (project row)
-     - Met. Under 20 mV at 3 MHz and 20 MHz and +50 mV and -50 mV steps with 1 ns edges, every period lies
-       within -1.90% to +1.53% of the settled one at the three corners.
+     - Met at every corner under 20 mV at 3 MHz and 20 MHz and +50 mV and -50 mV steps with 1 ns edges
+       (README's results table).
    * - L4
      - Hold with ten seeds at 1.62 V has a mean - 3 sigma of -5.1% at fast and 125 C.
      - yield about 97% at the hold limit
      - The cause was traced to the comparators' trip point (design notes, Hold under mismatch). Three
        attempts either missed or cost range_code0, so none is adopted.
      - hold_mismatch (project row)
-     - Not met. Mean - 3 sigma is -4.41% at slow and -40 C and -4.13% at fast and 125 C in the final CI run,
-       pending with its attempts.
+     - Not met at slow or fast, pending with its figures and its attempts (signoff/pending).
    * - L5
      - A reference clock that never toggles leaves code 32 and done low for ever, and a reference twice too
        fast ends at code 0 with done high.
@@ -265,8 +262,7 @@ the drawn reference, are below. The results come from the final CI run recorded 
        bench injects there, and the string's noise is read on ct_ref's schematic by ``dr_string_noise`` in
        ``make review``.
      - stability with ct_ref extracted; ``make review``
-     - Met. The smaller loop margin is 63.3, 61.3 and 65.8 degrees at tt, slow and fast with every reference
-       block extracted. The string's resistors give 0.84% (res_high_po) and 0.15% (res_generic_po) of the
+     - Met with every reference block extracted (README's results table). The string's resistors give 0.84% (res_high_po) and 0.15% (res_generic_po) of the
        charging current's noise from 10 kHz to 100 MHz at tt on the schematic, and no flicker noise.
 
 Corner crossings
