@@ -19,26 +19,6 @@ set mirror_l 8.0
 set mirror_rows {{c a b c} {c c c c} {c b a c}}
 set mirror_drain {a vc b tail_ota c iptat}
 
-# a kit transistor with its gate contacts on top, placed by the centre of its first diffusion stripe and
-# the bottom of its diffusion; returns the stripe centres
-proc device {type name stripe y w l nf} {
-    set pitch [expr {$l + 0.29}]
-    if {[string match p* $type]} {
-        set x [expr {$stripe - 0.325}]
-        set y [expr {$y - 0.31}]
-    } else {
-        set x [expr {$stripe - 0.145}]
-        set y [expr {$y - 0.13}]
-    }
-    area $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 topc 1 botc 0
-    set stripes {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend stripes [expr {$stripe + $k * $pitch}]
-    }
-    return $stripes
-}
-
 # lower and upper edge of the gate pads of a device
 proc pad_span {type y w} {
     set low [expr {$y + $w + ([string match p* $type] ? 0.205 : 0.16)}]
@@ -50,6 +30,15 @@ proc pad_x {left right l} {
     set half [expr {max($l / 2.0 - 0.02, 0.145)}]
     set centre [expr {($left + $right) / 2.0}]
     return [list [expr {$centre - $half}] [expr {$centre + $half}]]
+}
+
+# a gate row's metal1 pad from x0 to x1 and its drop at x to the net's track, whose bar takes the via at x;
+# pad0, pad1, track and vias are the caller's
+proc gate_drop {x0 x1 x net} {
+    upvar pad0 pad0 pad1 pad1 track track vias vias
+    rect metal1 $x0 $pad0 $x1 $pad1
+    vwire metal1 $x $pad1 [dict get $track $net] 0.26
+    lappend vias($net) $x
 }
 
 proc bias_draw {} {
@@ -75,7 +64,7 @@ proc bias_draw {} {
     set stripe $x0
     set row {}
     foreach {name nf} [list DA 1 XM2a $half XM1 $unit_fingers XM2b $half DB 1] {
-        set stripes [device nfet_01v8 $name $stripe $ya $finger_w $pair_l $nf]
+        set stripes [device nfet_01v8 $name [expr {$stripe - 0.145}] $ya $finger_w $pair_l $nf]
         lappend row $name $stripes
         set stripe [expr {[lindex $stripes end] + $pitch}]
     }
@@ -144,7 +133,7 @@ proc bias_draw {} {
         XM16 nfet_01v8 0.42 1 1 sense sense vss
     } {
         set finger [expr {$w / $nf}]
-        set stripes [device $type $name $stripe [expr {$yt - $finger}] $finger $l $nf]
+        set stripes [device $type $name [expr {$stripe - 0.145}] [expr {$yt - $finger}] $finger $l $nf]
         set placed($name) $stripes
         set k 0
         foreach x $stripes {
@@ -168,21 +157,13 @@ proc bias_draw {} {
     rect metal1 [lindex $pads(XM12) 0] $pad0 [lindex $pads(XM13) 1] $pad1
     strip [lindex $placed(XM12) 1] [expr {$yt - 0.2}] $pad1
     set x [expr {([lindex $placed(XM7) 0] + [lindex $placed(XM7) 1]) / 2.0}]
-    rect metal1 [lindex $pads(XM7) 0] $pad0 [lindex $pads(XM7) 1] $pad1
-    vwire metal1 $x $pad1 [dict get $track vn] 0.26
-    lappend vias(vn) $x
+    gate_drop {*}$pads(XM7) $x vn
     set x [expr {([lindex $placed(XM8) 0] + [lindex $placed(XM8) 1]) / 2.0}]
-    rect metal1 [lindex $pads(XM8) 0] $pad0 [lindex $pads(XM8) 1] $pad1
-    vwire metal1 $x $pad1 [dict get $track start] 0.26
-    lappend vias(start) $x
+    gate_drop {*}$pads(XM8) $x start
     set x [expr {[lindex $placed(XM9) 0] - $gap / 2.0}]
-    rect metal1 [expr {$x - 0.13}] $pad0 [lindex $pads(XM10) 1] $pad1
-    vwire metal1 $x $pad1 [dict get $track enb] 0.26
-    lappend vias(enb) $x
+    gate_drop [expr {$x - 0.13}] [lindex $pads(XM10) 1] $x enb
     set x [expr {[lindex $placed(XM_inv_n) end] + $gap / 2.0}]
-    rect metal1 [lindex $pads(XM_inv_n) 0] $pad0 [expr {$x + 0.13}] $pad1
-    vwire metal1 $x $pad1 [dict get $track en] 0.26
-    lappend vias(en) $x
+    gate_drop [lindex $pads(XM_inv_n) 0] [expr {$x + 0.13}] $x en
 
     # kill pair gates, taken up to the sense pfet on metal2
     rect metal1 [lindex $pads(XM17) 0] $pad0 [expr {[lindex $placed(XM16) end] + 0.115}] $pad1
@@ -214,7 +195,7 @@ proc bias_draw {} {
         XM11 pfet_01v8 0.15 vdd tail_ota
         XM_inv_p pfet_01v8 0.15 vdd enb
     } {
-        set stripes [device $type $name $stripe $ys 0.42 $l 1]
+        set stripes [device $type $name [expr {$stripe - 0.145}] $ys 0.42 $l 1]
         set placed($name) $stripes
         foreach x $stripes net [list $source $drain] {
             switch $net {
@@ -230,14 +211,10 @@ proc bias_draw {} {
         set stripe [expr {[lindex $stripes end] + $gap}]
     }
     rect metal1 [lindex $placed(XM14) 1] [expr {$ys + 0.05}] [lindex $placed(XM6) 0] [expr {$ys + 0.37}]
-    rect metal1 [lindex $pads(XM14) 0] $pad0 [lindex $pads(XM6) 1] $pad1
     set x [expr {([lindex $placed(XM14) 0] + [lindex $placed(XM14) 1]) / 2.0}]
-    vwire metal1 $x $pad1 [dict get $track enb] 0.26
-    lappend vias(enb) $x
+    gate_drop [lindex $pads(XM14) 0] [lindex $pads(XM6) 1] $x enb
     set x [expr {[lindex $placed(XM_inv_p) end] + $gap / 2.0}]
-    rect metal1 [lindex $pads(XM11) 0] $pad0 [expr {$x + 0.13}] $pad1
-    vwire metal1 $x $pad1 [dict get $track en] 0.26
-    lappend vias(en) $x
+    gate_drop [lindex $pads(XM11) 0] [expr {$x + 0.13}] $x en
     set edge [expr {max($edge, $x + 0.5)}]
 
     # kill sense pfet, hung from the row's top edge with its drain right over the kill pair's gate via
@@ -249,13 +226,11 @@ proc bias_draw {} {
         error "the kill sense pfet runs into the enable pfets"
     }
     set bottom [expr {$ys + 0.42 - $sense_w}]
-    lassign [device pfet_01v8_lvt XM15 $stripe $bottom $sense_w $sense_l 1] source drain
+    lassign [device pfet_01v8_lvt XM15 [expr {$stripe - 0.145}] $bottom $sense_w $sense_l 1] source drain
     strip $source [expr {$ys + 0.42}] [expr {$rail_y + 0.24}]
     via 1 $drain [expr {$bottom + $sense_w / 2.0}]
     vwire metal2 $drain $sense_y [expr {$bottom + $sense_w / 2.0}]
-    rect metal1 [expr {$tail_x - 0.13}] $pad0 [lindex [pad_x $source $drain $sense_l] 1] $pad1
-    vwire metal1 $tail_x $pad1 [dict get $track tail_ota] 0.26
-    lappend vias(tail_ota) $tail_x
+    gate_drop [expr {$tail_x - 0.13}] [lindex [pad_x $source $drain $sense_l] 1] $tail_x tail_ota
     set edge [expr {max($edge, $drain + 0.5)}]
     dict for {net y} $track {
         bar $net $y $vias($net) 0.36
@@ -280,7 +255,7 @@ proc bias_draw {} {
         set count [llength $fingers]
         for {set k 0} {$k < $count} {incr k} {
             set kind [lindex $fingers $k]
-            set stripes [device pfet_01v8_lvt M${row}_$k $stripe $yd $mirror_w $mirror_l 1]
+            set stripes [device pfet_01v8_lvt M${row}_$k [expr {$stripe - 0.145}] $yd $mirror_w $mirror_l 1]
             lassign $stripes left right_stripe
             strip $left $yd [expr {$rail_y + 0.24}]
             lassign [pad_x $left $right_stripe $mirror_l] p0 p1

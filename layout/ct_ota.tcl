@@ -1,18 +1,6 @@
 drc off
 source [file join [file dirname [info script]] draw.tcl]
 
-# kit device with its diffusion's lower left corner at (x, y); an nfet has its gate contacts above, a pfet below
-proc ct_ota_device {type name x y w l nf} {
-    if {[string match nfet* $type]} {
-        area $x [expr {$y - 0.13}] $x [expr {$y - 0.13}]
-        set contacts {topc 1 botc 0}
-    } else {
-        area [expr {$x - 0.18}] [expr {$y - 0.5}] [expr {$x - 0.18}] [expr {$y - 0.5}]
-        set contacts {topc 0 botc 1}
-    }
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 {*}$contacts
-}
-
 # centre of source or drain strip k of a device whose diffusion starts at x
 proc ct_ota_strip {x l k} {
     return [expr {$x + 0.145 + $k * ($l + 0.29)}]
@@ -70,7 +58,7 @@ proc ct_ota_draw {} {
         set x [expr {$mirror_x + $k * $mirror_pitch}]
         set role [lindex $roles $k]
         set name [expr {$role eq "dummy" ? "XM_mirror_dummy$k" : "${role}_$k"}]
-        ct_ota_device nfet_01v8_lvt $name $x $nmos_y 2 2 1
+        device nfet_01v8_lvt $name $x $nmos_y 2 2 1
         set left [ct_ota_strip $x 2 0]
         set right [ct_ota_strip $x 2 1]
         set mirror_drain($k) $right
@@ -97,7 +85,7 @@ proc ct_ota_draw {} {
         set x [expr {$pair_x + $k * $pair_pitch}]
         set role [lindex $roles $k]
         set name [expr {$role eq "dummy" ? "XM_pair_dummy$k" : "${role}_$k"}]
-        ct_ota_device pfet_01v8_lvt $name $x $pmos_y 2 1 1
+        device pfet_01v8_lvt $name $x $pmos_y 2 1 1 bottom
         set left [ct_ota_strip $x 1 0]
         set right [ct_ota_strip $x 1 1]
         set pair_drain($k) $right
@@ -138,7 +126,7 @@ proc ct_ota_draw {} {
     hwire metal1 $inp_y 0.13 $pair_gate(4) 0.26
 
     # one five-finger device: XM1 drains into strip 1, XM7 into strips 3 and 5, sources on vdd
-    ct_ota_device pfet_01v8_lvt XM1_XM7 $source_x $pmos_y 4 4 5
+    device pfet_01v8_lvt XM1_XM7 $source_x $pmos_y 4 4 5 bottom
     for {set k 0} {$k <= 5} {incr k} {
         set source_strip($k) [ct_ota_strip $source_x 4 $k]
     }
@@ -148,7 +136,7 @@ proc ct_ota_draw {} {
     rect metal1 [expr {$source_x + 0.31}] [expr {$pmos_y - 0.435}] [expr {$source_x + 21.43}] [expr {$pmos_y - 0.205}]
 
     # enable inverter's pfet beside it
-    ct_ota_device pfet_01v8 XM_inv_p $inverter_x $pmos_y 0.42 0.15 1
+    device pfet_01v8 XM_inv_p $inverter_x $pmos_y 0.42 0.15 1 bottom
     set inverter_left [ct_ota_strip $inverter_x 0.15 0]
     set inverter_right [ct_ota_strip $inverter_x 0.15 1]
     set inverter_gate [expr {$inverter_x + 0.365}]
@@ -163,7 +151,7 @@ proc ct_ota_draw {} {
     via 1 $source_strip(1) $cs_y
 
     # second stage: XM6, XM9 and XM10 as one three-finger device
-    ct_ota_device nfet_01v8_lvt XM6_XM9_XM10 $stage_x $nmos_y 4 2 3
+    device nfet_01v8_lvt XM6_XM9_XM10 $stage_x $nmos_y 4 2 3
     for {set k 0} {$k <= 3} {incr k} {
         set stage_strip($k) [ct_ota_strip $stage_x 2 $k]
     }
@@ -178,8 +166,8 @@ proc ct_ota_draw {} {
     stack 1 3 19.5 $stage_gate
 
     # pull-down XM8 and the inverter's nfet
-    ct_ota_device nfet_01v8 XM8 $pulldown_x $nmos_y 0.42 0.15 1
-    ct_ota_device nfet_01v8 XM_inv_n $inverter_x $nmos_y 0.42 0.15 1
+    device nfet_01v8 XM8 $pulldown_x $nmos_y 0.42 0.15 1
+    device nfet_01v8 XM_inv_n $inverter_x $nmos_y 0.42 0.15 1
     set pulldown_drain [ct_ota_strip $pulldown_x 0.15 0]
     set pulldown_gate [expr {$pulldown_x + 0.365}]
     strip [ct_ota_strip $pulldown_x 0.15 1] $nmos_y 5.3

@@ -1,19 +1,6 @@
 drc off
 source [file join [file dirname [info script]] draw.tcl]
 
-# a device whose diffusion starts at y, centred on x; the generator places the pfet's own well edge,
-# not its diffusion, at the box
-proc ct_outbuf_device {type name x y w} {
-    set left 0.365
-    set below 0.13
-    if {$type eq "pfet_01v8"} {
-        set left 0.545
-        set below 0.31
-    }
-    area [expr {$x - $left}] [expr {$y - $below}] [expr {$x - $left}] [expr {$y - $below}]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l 0.15 nf 1 guard 0 topc 0 botc 0
-}
-
 proc ct_outbuf_draw {} {
     load ct_outbuf -silent
 
@@ -33,8 +20,8 @@ proc ct_outbuf_draw {} {
 
     foreach stage $stages {
         lassign $stage nmos pmos nw pw input output x
-        ct_outbuf_device nfet_01v8 X$nmos $x [expr {$nmos_top - $nw}] $nw
-        ct_outbuf_device pfet_01v8 X$pmos $x $pmos_bottom $pw
+        device nfet_01v8 X$nmos [expr {$x - 0.365}] [expr {$nmos_top - $nw}] $nw 0.15 1 none
+        device pfet_01v8 X$pmos [expr {$x - 0.365}] $pmos_bottom $pw 0.15 1 none
 
         # sources to the rails
         rect metal1 [expr {$x - 0.335}] 0.48 [expr {$x - 0.105}] [expr {$nmos_top - $nw}]

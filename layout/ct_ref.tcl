@@ -1,26 +1,6 @@
 drc off
 source [file join [file dirname [info script]] draw.tcl]
 
-# kit transistor with its diffusion's lower left corner at (x, y) and its gate pads on top, at the bottom or
-# absent; returns the centres of its source and drain strips
-proc ref_device {type name x y w l nf {pads top}} {
-    set left $x
-    set below 0.13
-    if {[string match p* $type]} {
-        set left [expr {$x - 0.18}]
-        set below [expr {$pads eq "bottom" ? 0.5 : 0.31}]
-    }
-    area $left [expr {$y - $below}] $left [expr {$y - $below}]
-    set top [expr {$pads eq "top"}]
-    set bottom [expr {$pads eq "bottom"}]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 topc $top botc $bottom
-    set strips {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [expr {$x + 0.145 + $k * ($l + 0.29)}]
-    }
-    return $strips
-}
-
 # poly contact with its metal1 pad at (x, y)
 proc ref_poly_contact {x y} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.175}] [expr {$x + 0.135}] [expr {$y + 0.175}]
@@ -114,7 +94,7 @@ proc ref_units {} {
         set role [lindex $roles $k]
         set x [expr {1.0 + 5.0 * $k}]
         set name [expr {$role eq "dummy" ? "XM_unit_dummy$k" : "${role}_$k"}]
-        lassign [ref_device nfet_01v8 $name $x $y 1 4 1] left right
+        lassign [device nfet_01v8 $name $x $y 1 4 1] left right
 
         # drains face the centre
         if {$k <= $centre} {
@@ -159,9 +139,9 @@ proc ref_followers {} {
     set top 22.4
     set pad0 [expr {$top + 0.16}]
     set pad1 [expr {$top + 0.39}]
-    set limit [ref_device nfet_01v8 XM15 24.9 [expr {$top - 0.42}] 0.42 1 1]
-    set string [ref_device nfet_01v8 XM6 27.0 [expr {$top - 5.0}] 5 1 4]
-    set regulation [ref_device nfet_01v8 XM8 33.0 [expr {$top - 5.0}] 5 0.5 2]
+    set limit [device nfet_01v8 XM15 24.9 [expr {$top - 0.42}] 0.42 1 1]
+    set string [device nfet_01v8 XM6 27.0 [expr {$top - 5.0}] 5 1 4]
+    set regulation [device nfet_01v8 XM8 33.0 [expr {$top - 5.0}] 5 0.5 2]
 
     # M15 as a diode on the gate bar, its source on drain
     lassign $limit gate_strip drain_strip
@@ -212,10 +192,10 @@ proc ref_logic {} {
     foreach {column nmos pmos pw} $columns {
         set x [expr {46.5 + $k * $pitch}]
         set at($column) $x
-        ref_device nfet_01v8 $nmos [expr {$x - 0.365}] [expr {$ntop - 0.42}] 0.42 0.15 1 none
+        device nfet_01v8 $nmos [expr {$x - 0.365}] [expr {$ntop - 0.42}] 0.42 0.15 1 none
         strip [expr {$x - 0.22}] $ntop $vss_top
         if {$pmos ne ""} {
-            ref_device pfet_01v8 $pmos [expr {$x - 0.365}] $pbottom $pw 0.15 1 none
+            device pfet_01v8 $pmos [expr {$x - 0.365}] $pbottom $pw 0.15 1 none
             if {$column ne "delay"} {
                 strip [expr {$x - 0.22}] $pbottom $vdd_bottom
             }
@@ -280,8 +260,8 @@ proc ref_mirror {} {
     set rail 32.6
 
     # cascode and replica, each well tied to its source
-    set cascode [ref_device pfet_01v8_lvt XM11 1.0 $y 4 0.5 6]
-    set replica [ref_device pfet_01v8_lvt XM12 8.2 $y 1.1 0.5 1]
+    set cascode [device pfet_01v8_lvt XM11 1.0 $y 4 0.5 6]
+    set replica [device pfet_01v8_lvt XM12 8.2 $y 1.1 0.5 1]
     rect nwell 0.6 24.7 6.45 30.9
     rect nwell 7.8 24.7 9.6 28.0
     tap_rail n 1.0 6.0 24.91
@@ -315,9 +295,9 @@ proc ref_mirror {} {
     hwire metal2 31.5 $x $trunk(casc)
 
     # main row in one well
-    lassign [ref_device pfet_01v8 XM16 11.5 $y 4 1 1 bottom] sense_strip m16_source
-    set strips [ref_device pfet_01v8 XM_mirror 13.48 $y 4 1 18 bottom]
-    lassign [ref_device pfet_01v8 XM23 37.39 $y 0.42 1 1 bottom] m23_source charge_strip
+    lassign [device pfet_01v8 XM16 11.5 $y 4 1 1 bottom] sense_strip m16_source
+    set strips [device pfet_01v8 XM_mirror 13.48 $y 4 1 18 bottom]
+    lassign [device pfet_01v8 XM23 37.39 $y 0.42 1 1 bottom] m23_source charge_strip
     rect nwell 10.9 25.3 59.8 33.4
     tap_rail n 11.0 59.5 $rail
 

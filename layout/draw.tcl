@@ -110,3 +110,22 @@ proc bar {net y xs {w 0.3}} {
     hwire metal2 $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $w
 }
 
+# kit transistor with its diffusion's lower left corner at (x, y) and its gate pads on top, at the bottom or
+# absent; returns the centres of its source and drain strips
+proc device {type name x y w l nf {pads top}} {
+    set left $x
+    set below 0.13
+    if {[string match p* $type]} {
+        set left [expr {$x - 0.18}]
+        set below [expr {$pads eq "bottom" ? 0.5 : 0.31}]
+    }
+    area $left [expr {$y - $below}] $left [expr {$y - $below}]
+    set top [expr {$pads eq "top"}]
+    set bottom [expr {$pads eq "bottom"}]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 topc $top botc $bottom
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + 0.145 + $k * ($l + 0.29)}]
+    }
+    return $strips
+}
