@@ -44,8 +44,20 @@ rcode5 code5_logic code5 1k
 .control
 set num_threads=1
 save clk_out done code0 code1 code2 code3 code4 code5
-tran 1n 18u
 let half = supply/2
+
+* The run ends 1.2 us after done rises, which leaves room for twenty periods down to about 18 MHz after the
+* 100 ns wait below, or at 18 us if done never rises.
+stop when v(done) > $&half
+tran 1n 18u
+delete all
+let halted = time[length(time) - 1]
+if halted < 18u - 1n
+  let finish = halted + 1.2u
+  stop when time > $&finish
+  resume
+  delete all
+end
 
 * frequency over twenty periods once done is asserted
 let done_time = 0

@@ -59,8 +59,8 @@ Search longer than planned
 
 The plan budgets 11 us for the trim bench. ct_cal discards the window that is open when the code changes, so
 each step takes two periods of the 1 MHz reference, and the search ends between 13.4 us and 16.3 us after
-reset. The trim bench runs for 18 us. A faster search would need windows that start on either reference
-edge.
+reset. The trim bench ends 1.2 us after done rises, or at 18 us if done never rises. A faster search
+would need windows that start on either reference edge.
 
 Loop margin read above 180 degrees
 ----------------------------------
@@ -410,6 +410,19 @@ and both nodes empty. They now measure two periods from the first rising edge, w
 0.08 us + 2.5 ns a code. At -40 C and 125 C and 1.62 V at each corner the hold error and drift moved by at most
 0.02%, code 0 at slow by -0.01% and code 63 at fast by 0.01%, and a hold run took 24 to 43 s and a range run
 39 to 57 s (``signoff sim``, 2026-12-23).
+
+Three later fresh-clone runs with the same benches and figures took 129.5, 146.0 and 155.7 CPU-minutes
+(commits 1eeeea2, 230b325 and fcfdf83, 2026-12-23), so the machine's load moves the figure by more than the
+margin. The tt hold run at 27 C and 1.8 V took 34 s alone and 50 s in CI beside seven other runs. The trim
+bench ran to 18 us while done rose at 13.5 us to 15.5 us, so it now stops 1.2 us after done, enough for the
+100 ns wait and twenty periods down to about 18 MHz. At tt the run ended at 14.7 us in place of 18 us and took 813 s, mostly
+alone on the machine, against 1157 s in CI, with a lock error of -0.7317% against -0.7318% (``signoff sim``
+of the trim bench at tt, 2026-12-23). Two other cuts
+were tried at tt and not kept. Halting each of the tt hold run's transients at its third rising edge with
+ngspice breakpoints took 29% fewer time points but 35 s against 34 s, so a halt and resume costs about as
+much as the points that it saves. A search that places the code from the periods at codes 8 and 32 and then brackets 32 MHz took five
+runs in place of seven and found the same codes at tt, slow and fast at 27 C and 1.8 V, but the tt run took
+30 s against 34 s, too little for a longer deck.
 
 Supply ripple on the mirror's gate
 ----------------------------------
