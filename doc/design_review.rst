@@ -193,7 +193,7 @@ Review of the landed IP
 
 With the specification built, the landed IP was read by two reviewers who had no part in it, one as an
 analog designer and one as an integrator. Their findings L1 to L6, and T1 from the review of the plan for
-the drawn reference, are below. The results come from the final CI run recorded in the README (commit 230b325,
+the drawn reference, are below. The results come from the final CI run recorded in the README (commit e7eadf6,
 2026-12-23) with every analog block extracted, except where a row says otherwise.
 
 .. list-table::

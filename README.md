@@ -31,7 +31,7 @@ above the mirror's drain, so ct_ota cannot drive it to the rail.
 
 ## Results
 
-All figures below come from the final CI run, `.ci/run` in a fresh clone of commit 230b325 with an empty
+All figures below come from the final CI run, `.ci/run` in a fresh clone of commit e7eadf6 with an empty
 HOME on 2026-12-23 (see Run time), with every analog block extracted in the same run. The corners are tt
 (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 125 C).
 Rows of the locked limits come first, then the project's own rows of signoff/cold_tick.toml, then each drawn
@@ -198,13 +198,13 @@ The four planted faults, each a patch applied to a copy, were caught in the fina
 
 ## Run time
 
-The final `.ci/run` in a fresh clone of commit 230b325 with an empty HOME on 2026-12-23 took 1490 s and 146.0
-CPU-minutes (user and system) with nproc 8, as .ci/run printed them. The longest runs are the trim bench (18 us
-with ct_cal in Verilator, 15 to 19 minutes a corner), the hold bench's 27 points and the 20 seeds of
-hold_mismatch (27 to 63 s each, 34 minutes in all), the range bench's 13 runs (13 minutes), and the start-up
-and ripple benches (3 to 5 minutes a corner each), as timed from the run folders. CI aims at 30 minutes and
-must land within 120 minutes on a machine with 2 cores, so its CPU time is kept under 150 CPU-minutes. The
-margin is thin: the same benches took 129.5 CPU-minutes in the fresh-clone run of commit 1eeeea2 on this
-machine earlier the same day, 13% less with the same figures. The first fresh-clone run with every block
-extracted took 169.9 CPU-minutes, and the hold and range decks were shortened (design notes, CI time with
-every block extracted).
+The final `.ci/run` in a fresh clone of commit e7eadf6 with an empty HOME on 2026-12-23 took 1398 s and 148.1
+CPU-minutes (user and system) with nproc 8, as .ci/run printed them. The longest runs are the trim bench (ct_cal
+in Verilator, ending 1.2 us after done, 15 to 18 minutes a corner), the hold bench's 27 points and the 20 seeds
+of hold_mismatch (29 to 69 s each, 36 minutes in all), the range bench's 13 runs (13 minutes), and the
+start-up and ripple benches (3 to 5 minutes a corner each), as timed from the run folders. CI aims at 30
+minutes and must land within 120 minutes on a machine with 2 cores, so its CPU time is kept under 150
+CPU-minutes. The margin is thin, because the machine's load moves the figure: the same benches with the trim
+bench running to 18 us took 129.5, 146.0 and 155.7 CPU-minutes in three fresh-clone runs on this machine the
+same day (design notes, CI time with every block extracted). The first fresh-clone run with every block
+extracted took 169.9 CPU-minutes, and the hold and range decks were shortened then.

@@ -117,7 +117,7 @@ the reference phase each, Model records in doc/model_records.rst from `make mode
 ## Plots
 
 The plots are made by `make plots` (doc/plots.py) from the final CI run of the README (`.ci/run` in a fresh clone
-of commit 230b325, 2026-12-23), with every analog block extracted.
+of commit e7eadf6, 2026-12-23), with every analog block extracted.
 
 ![frequency against code](frequency_code.png)
 
@@ -162,7 +162,7 @@ is an estimate from `.noise` at the trip point, since ngspice has no periodic no
 
 ## Runs
 
-- Final CI run: `.ci/run` in a fresh clone of commit 230b325 with an empty HOME, 2026-12-23, 1490 s, 146.0
+- Final CI run: `.ci/run` in a fresh clone of commit e7eadf6 with an empty HOME, 2026-12-23, 1398 s, 148.1
   CPU-minutes, nproc 8. `signoff run signoff/cold_tick.toml` ended SIGNOFF OPEN (model_steps and hold_mismatch
   open), and the configurations of ct_core, ct_bias, ct_ota, ct_ref and ct_outbuf each ended SIGNOFF PASS.
 - Its `build/signoff/cold_tick/spec/values.csv` and the model bench's records in the same run made the plots
