@@ -423,7 +423,8 @@ ngspice breakpoints took 29% fewer time points but 35 s against 34 s, so a halt 
 much as the points that it saves. A search that places the code from the periods at codes 8 and 32 and then brackets 32 MHz took five
 runs in place of seven and found the same codes at tt, slow and fast at 27 C and 1.8 V, but the tt run took
 30 s against 34 s, too little for a longer deck. The next fresh-clone run (commit e7eadf6, 2026-12-23) took 148.1 CPU-minutes,
-with the trim runs at 2963 s against 3403 s and the same figures to three decimals.
+with the trim runs at 2963 s against 3403 s. Every figure was the same to two decimals, and the lock error
+moved by at most 0.0014% (-0.6073% to -0.6059% at slow).
 
 Supply ripple on the mirror's gate
 ----------------------------------
