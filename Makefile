@@ -5,7 +5,7 @@ BUILD := build
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist cosim layout picture python sim test signoff review mismatch model-records plots flow clean
+.PHONY: all netlist cosim layout picture python sim test signoff review mismatch model-records plots flow flow-power clean
 
 all: netlist cosim layout
 
@@ -49,6 +49,10 @@ $(BUILD)/cosim/ct_cal_cosim.so: rtl/ct_cal_cosim.sv rtl/ct_cal.sv
 	ln -sf $(abspath rtl/ct_cal_cosim.sv) $(BUILD)/cosim/ct_cal_cosim.v
 	cd $(BUILD)/cosim && ngspice -b vlnggen $(abspath rtl/ct_cal.sv) ct_cal_cosim.v >vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen: no $@, see $(BUILD)/cosim/vlnggen.log"; exit 1; }
+
+# the behavioural view's period tables, from the curves that model-records writes; both are committed
+views/cold_tick_periods.svh: views/cold_tick_periods.py tests/cases/curve_tt.txt tests/cases/curve_slow.txt tests/cases/curve_fast.txt
+	python3 views/cold_tick_periods.py tests/cases $@
 
 # the Python packages that the model and the tests import, installed where missing
 python:
@@ -94,10 +98,15 @@ model-records: all
 	    >$(BUILD)/model-records/$$corner.log 2>&1 & done; wait; \
 	  grep -h -v '^Not a sign-off' $(BUILD)/model-records/*.log
 	python3 -m model.records $(BUILD)/model-records tests/cases doc/model_records.rst
+	python3 views/cold_tick_periods.py tests/cases views/cold_tick_periods.svh
 
 # ct_cal through the stock OpenROAD flow, into build/flow
 flow:
 	bash flow/run.sh
+
+# ct_cal's power at 32 MHz from the routed result that `make flow` left, into build/flow/power
+flow-power:
+	python3 flow/power.py
 
 # datasheet plots from the last signoff run of cold_tick and the model records, both committed
 plots:

@@ -1,7 +1,8 @@
-"""Periods of clk_out written by the startup and supply ripple decks, and their figures.
+"""Periods of clk_out written by the startup, supply ripple and code step decks, and their figures.
 
 Each deck writes one file per case with wrdata: time, clk_out, and columns that carry the case's event time
-and the measurement's threshold, so that the deck alone holds the stimulus.
+(the code itself in the code step deck) and the measurement's threshold, so that the deck alone holds the
+stimulus.
 """
 
 import os
@@ -13,24 +14,34 @@ import numpy as np
 STARTUP_TOLERANCE = 0.04
 SETTLED_PERIODS = 8
 SETTLED_SPREAD = 0.01
+CODESTEP_ACROSS = 2
+CODESTEP_HOLD = 2
+CODESTEP_SPREAD = 0.001
+CODESTEP_PHASES = 4
+CODESTEP_GAP = 0.5
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_case(path):
-    """Time, clk_out, event time and threshold from one wrdata file."""
+def read_waveform(path):
+    """Every column of one wrdata file, which must hold three waveforms in time order."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     if data.shape[0] < 2 or data.shape[1] < 6:
         raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not a waveform")
-    time, clock, event, level = data[:, 0], data[:, 1], data[0, 3], data[0, 5]
-    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path} is not a waveform in time order")
-    return time, clock, event, level
+    return data
+
+
+def read_case(path):
+    """Time, clk_out, event time and threshold from one wrdata file."""
+    data = read_waveform(path)
+    return data[:, 0], data[:, 1], data[0, 3], data[0, 5]
 
 
 def rising_edges(time, voltage, level):
@@ -83,6 +94,60 @@ def deviation(edges, event):
     return (after.min() / settled - 1) * 100, (after.max() / settled - 1) * 100
 
 
+def code_changes(time, code):
+    """Times at which the code passes halfway between its two codes, whether each is a step up, and the codes."""
+    low, high = np.min(code), np.max(code)
+    if max(abs(low - round(low)), abs(high - round(high))) > 0.01 or round(high) - round(low) != 1:
+        raise MeasureError(f"the code runs from {low:g} to {high:g}, not between two neighbouring codes")
+    middle = (low + high) / 2
+    ups = rising_edges(time, code, middle)
+    downs = rising_edges(time, -code, -middle)
+    times = np.concatenate([ups, downs])
+    order = np.argsort(times)
+    return times[order], (np.arange(len(times)) < len(ups))[order], int(round(low)), int(round(high))
+
+
+def codestep(edges, times, up, low, high):
+    """Codes and settled periods, shorter first, and the shortest and longest period across a change.
+
+    A period lies across a change if it contains the change or follows that period. Each code's settled
+    period is the mean of the last periods before every change and before the end, outside those.
+    """
+    periods = np.diff(edges)
+    containing = np.searchsorted(edges, times, side="right") - 1
+    if containing[0] < 0:
+        raise MeasureError(f"the code changes at {times[0] * 1e9:.1f} ns, before the first rising edge")
+    if containing[-1] + CODESTEP_ACROSS > len(periods):
+        raise MeasureError(f"no edge ends the periods after the change at {times[-1] * 1e9:.1f} ns")
+    across = np.concatenate([periods[index:index + CODESTEP_ACROSS] for index in containing])
+
+    phases = (times - edges[containing]) / periods[containing]
+    for direction, name in ((True, "up"), (False, "down")):
+        chosen = np.sort(phases[up == direction])
+        gaps = np.diff(np.concatenate([chosen, chosen[:1] + 1]))
+        if len(chosen) < CODESTEP_PHASES or gaps.max() > CODESTEP_GAP:
+            raise MeasureError(f"steps {name} land at {np.round(chosen, 2)} of the period, not spread over it")
+
+    codes = [high if step else low for step in np.concatenate([[not up[0]], up])]
+    starts = np.concatenate([[0], containing + CODESTEP_ACROSS])
+    ends = np.concatenate([containing, [len(periods)]])
+    settled = {low: [], high: []}
+    for code, start, end in zip(codes, starts, ends):
+        if end - start < CODESTEP_HOLD:
+            raise MeasureError(f"{max(end - start, 0)} settled periods at code {code} before a change, too few")
+        settled[code] += list(periods[end - CODESTEP_HOLD:end])
+    means = {}
+    for code, values in settled.items():
+        means[code] = np.mean(values)
+        spread = np.max(np.abs(np.array(values) / means[code] - 1))
+        if spread > CODESTEP_SPREAD:
+            raise MeasureError(f"periods at code {code} spread by {spread * 100:.3f}%, not settled")
+
+    short, long = sorted(means, key=means.get)
+    return (short, long, means[short], means[long],
+            (across.min() / means[short] - 1) * 100, (across.max() / means[long] - 1) * 100)
+
+
 def startup_figures(folder):
     """Figures of the startup deck: time and overspeed for each case with vref, edges for the case without."""
     figures = []
@@ -105,8 +170,23 @@ def ripple_figures(folder):
     return figures
 
 
+def codestep_figures(folder):
+    """Figures of the code step deck, each pair in turn: its codes and settled periods under the pair's name,
+    shorter first, then the shortest and longest period across a change against them."""
+    figures = []
+    for name in ("trim", "carry"):
+        data = read_waveform(folder / f"codestep_{name}.txt")
+        edges = rising_edges(data[:, 0], data[:, 1], data[0, 5])
+        short, long, settled_short, settled_long, shortest, longest = codestep(
+            edges, *code_changes(data[:, 0], data[:, 3]))
+        figures += [(f"{name}_short_code", short), (f"{name}_long_code", long),
+                    (f"{name}_short_settled_ns", settled_short * 1e9), (f"{name}_long_settled_ns", settled_long * 1e9),
+                    ("short_period_pct", shortest), ("long_period_pct", longest)]
+    return figures
+
+
 def main(argv):
-    measures = {"startup": startup_figures, "ripple": ripple_figures}
+    measures = {"startup": startup_figures, "ripple": ripple_figures, "codestep": codestep_figures}
     if len(argv) != 2 or argv[1] not in measures:
         print(f"usage: {argv[0]} {'|'.join(measures)}", file=sys.stderr)
         return 2

@@ -28,7 +28,7 @@ rtail_a vdd tail_a 10meg
 itail_b vdd tail_b {itail}
 rtail_b vdd tail_b 10meg
 
-xcore vdd 0 en vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
+xcore vdd 0 en vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 g0 g1 g2 g3 g4 g5 clk ct_core
 
 * ct_outbuf's input, about 2 fF of gate
 cload clk 0 2f

@@ -30,7 +30,7 @@ xbias vdd 0 en tail_ota iptat ct_bias
 xota vdd 0 en vref top gate tail_ota ct_ota
 xref vdd 0 en gate top iptat icharge tail_a tail_b pg sfo ready ct_ref
 xbreak pg sfo sky130_fd_pr__res_generic_po w=1 l=1
-xcore vdd 0 ready vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
+xcore vdd 0 ready vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 g0 g1 g2 g3 g4 g5 clk ct_core
 
 * holds for the small-signal runs, open while the core oscillates
 * the latch is held with node a charging, because near the trip point the operating point can settle

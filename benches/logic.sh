@@ -34,8 +34,8 @@ for tool in iverilog vvp; do
   fi
 done
 
-# build
-iverilog -g2012 -o "$out/ct_cal_tb.vvp" tests/logic/ct_cal_tb.sv rtl/ct_cal.sv
+# build, the testbench around the behavioural view
+iverilog -g2012 -I views -o "$out/ct_cal_tb.vvp" tests/logic/ct_cal_tb.sv views/cold_tick.sv rtl/ct_cal.sv
 iverilog -g2012 -o "$out/ct_cal_reset_tb.vvp" tests/logic/ct_cal_reset_tb.sv rtl/ct_cal.sv
 
 # run
@@ -46,4 +46,5 @@ simulate "$out/ct_cal_reset_tb.log" "$out/ct_cal_reset_tb.vvp"
 grep -E ': (pass|fail)' "$out/ct_cal_tb.log" || true
 grep -E 'unknown bits$' "$out/ct_cal_reset_tb.log" || true
 figure failures "$out/ct_cal_tb.log"
+figure supervision_failures "$out/ct_cal_tb.log"
 figure unknown_outputs "$out/ct_cal_reset_tb.log"

@@ -51,5 +51,11 @@ end
 meas tran supply_current avg i(vsupply) from=$&first to=$&last
 let total = -supply_current*supply*1000
 echo "total_mw = $&total"
+
+* en low, the clock stopped
+alter venable dc=0
+op
+let disabled = -i(vsupply)*supply*1e6
+echo "disabled_uw = $&disabled"
 .endc
 .end

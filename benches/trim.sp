@@ -28,9 +28,9 @@ cload clk_out 0 100f
 * calibration logic; bridge delays are set because xspice defaults to 1 ns
 abridge_in [rst_n en clk_ref clk_out] [rst_digital en_digital ref_digital clk_digital] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-acal [rst_digital en_digital ref_digital clk_digital] [done_digital c5 c4 c3 c2 c1 c0] null calibration
+acal [rst_digital en_digital ref_digital clk_digital] [fail_digital done_digital c5 c4 c3 c2 c1 c0] null calibration
 .model calibration d_cosim simulation="$ROOT/build/cosim/ct_cal_cosim.so" delay=100p
-abridge_out [done_digital c5 c4 c3 c2 c1 c0] [done code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic] bridge_out
+abridge_out [fail_digital done_digital c5 c4 c3 c2 c1 c0] [fail done code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 
 * logic output resistance into the bank drivers
@@ -46,20 +46,20 @@ set num_threads=1
 save clk_out done code0 code1 code2 code3 code4 code5
 let half = supply/2
 
-* The run ends 1.2 us after done rises, which leaves room for twenty periods down to about 18 MHz after the
+* The run ends 0.7 us after done rises, which leaves room for ten periods down to about 20 MHz after the
 * 100 ns wait below, or at 18 us if done never rises.
 stop when v(done) > $&half
 tran 1n 18u
 delete all
 let halted = time[length(time) - 1]
 if halted < 18u - 1n
-  let finish = halted + 1.2u
+  let finish = halted + 0.7u
   stop when time > $&finish
   resume
   delete all
 end
 
-* frequency over twenty periods once done is asserted
+* frequency over ten periods once done is asserted
 let done_time = 0
 meas tran done_time when v(done)=$&half rise=1
 if done_time <= 0
@@ -68,7 +68,7 @@ if done_time <= 0
 end
 let start = done_time + 100n
 let periods = 0
-meas tran periods trig v(clk_out) val=$&half rise=1 td=$&start targ v(clk_out) val=$&half rise=21 td=$&start
+meas tran periods trig v(clk_out) val=$&half rise=1 td=$&start targ v(clk_out) val=$&half rise=11 td=$&start
 if periods <= 0
   echo "error: no oscillation after trim"
   quit 1
@@ -80,7 +80,7 @@ while bit < 6
   let code = code + 2^bit*(level gt half)
   let bit = bit + 1
 end
-let mhz = 20/periods/1e6
+let mhz = 10/periods/1e6
 let error = (mhz/32 - 1)*100
 echo "trim code $&code, $&mhz MHz, done at $&done_time s"
 echo "error_pct = $&error"

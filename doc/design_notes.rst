@@ -62,6 +62,19 @@ each step takes two periods of the 1 MHz reference, and the search ends between 
 reset. The trim bench ends 1.2 us after done rises, or at 18 us if done never rises. A faster search
 would need windows that start on either reference edge.
 
+ct_cal now opens each window on the first reference edge of either kind and closes it on the same kind, so
+the wait before a window is at most half a reference period. Its last step no longer measures the searched
+code and its neighbour again, because the search has already counted both: the searched code at its lowest
+kept bit and the code above it at its lowest dropped bit. Only a search that keeps no bit needs a seventh
+window, at code 0. At tt done rose at 8.98 us in place of 13.5 us, with the same code 22 and a lock error
+of -0.7319% (``signoff sim`` of the trim bench at tt, 2026-12-23). The run took 922 s of CPU for 10.2 us
+beside five other runs on the machine.
+
+The pytest case that runs the trim deck on an oscillator with a known curve then ended at code 20 in place of
+21. Code 21 ran at 31.88 MHz, 63.8 counts of the 1 us window, so the search could count it at 63, drop it,
+and keep code 20 on a tie of one count each. Each count of that window is 1.6%, so the case now puts code 21
+at 32.15 MHz, which counts at least the target at any phase while code 22 counts less.
+
 Loop margin read above 180 degrees
 ----------------------------------
 
@@ -459,3 +472,69 @@ block's bench, 2026-12-23). With every block extracted and a first estimate of t
 (up to 20 fF a net), code 0 at slow fell from 43.14 MHz to 42.87 MHz. With the wiring estimated at about
 100 um of met2 a net (10 fF), it gives 43.05 MHz in the final CI run. The strip counts were kept at two, and
 the trim takes the offset out.
+
+Watchdog time at slow
+---------------------
+
+A watchdog that counts from the arm with one limit of 2·target·(window + 1)/window half periods needs 256
+half periods with the 1 µs window and a target of 64. A reference stuck from reset leaves code 32, which
+runs at 20.4 MHz at slow on the extracted core, so the trip would come 6.3 µs after reset against the 5 µs
+row. The limit is split in two. Before the window opens the counter adds `window` for each oscillator
+period and trips at `target`, which is 2·target/window half periods, about two reference periods at 32 MHz
+against a wait of at most half a period. At the opening edge it restarts and adds one a period, so it trips
+at 2·target half periods, twice the count of a good window. A stuck reference then trips after 64 periods
+of code 32 (2.52 µs from reset at tt, ``signoff sim`` of the watchdog bench, 2026-12-23), and no trial code of
+the search at fast comes near the limit in a good window.
+
+Unit of the tracking interval
+-----------------------------
+
+The interval was first planned in reference periods. At 32.768 kHz with the 1 ms window (32 periods) an 8-bit
+count spans less than eight windows, and nine are needed to keep tracking's share of the power under 5%
+(ct_cal clocked costs about 0.25 mW against 0.6 mW for the macro). The interval is counted in
+windows instead, with a floor of 64, so a tracking window comes at most once every 64 windows (62.5 ms at
+32.768 kHz) and the average cost stays near 1% of the macro's power.
+
+
+Code change during a ramp
+-------------------------
+
+The first codestep runs changed the code at four phases of the period in each direction, on one set of gate
+lines for both banks, and missed both rows at every corner. Next to the trim code the longest period across
+a change was +0.83% at tt, +2.84% at slow and +4.29% at fast, and across the major carry the periods ran
+from -9.08% to +20.45% at tt, -10.35% to +21.87% at slow and -5.01% to +19.68% at fast (``signoff sim`` of
+the codestep bench at each corner, 2026-12-24, extracted core). A unit's switched plate floats while the unit
+is off. Switched off during a ramp, the unit keeps the charge that the ramp gave it, and it gives that charge
+back at its next switch. With one set of gate lines, one of the two nodes is always ramping. The kit buffers
+were not the cause: with both banks' gates driven directly and together, the carry still gave +19.45% and
+-6.94% at tt.
+
+Each bank now has its own gate lines. ct_bankdrv keeps its six kit buffers, and a transmission gate joins
+each buffer to each bank's gate line. Bank a's gates are open while clk is high, which is while node a is
+held in reset, and bank b's while clk is low. Both are open while ready is low, so that the core starts on
+the present code. Between openings a gate line holds its level on its own capacitance for at most a half
+period. ct_cal changes the code after a rising edge of clk_out, which comes after bank b's gates have closed,
+so bank b takes a new code at the next falling edge. With the gates the pairs gave -0.018% and +0.007% at tt
+and -0.001% and +0.024% at fast, with the settled periods unchanged to 0.01% (``signoff sim`` of the
+codestep bench, 2026-12-24). ct_core.toml stays at SIGNOFF PASS with the gate lines split in the layout.
+
+Twelve kit latches (sky130_fd_sc_hd__dlxtp_1) were tried first and gave the same figures (-0.024% and
++0.018% at tt), but their 228 transistors raised the CPU time of every whole-circuit run by about 70%
+(power bench at tt, 115 s against 67 s), and latches that open only on a change of code cost more still
+(142 s). The transmission gates and their control add 38 transistors and about 7% (72 s).
+
+A deck that starts from an operating point with the core running leaves the closed bank's gate lines at
+levels that leakage sets, so the first half period after the start may run on another code. Every bench
+measures from the first rising edge of clk_out or later, by which time both banks hold the code.
+
+Tracking's trial code at slow
+-----------------------------
+
+With a trigger of about 0.98% of the target, the model's tracking at slow tried a neighbour that ran 1.62% off
+32 MHz, against the ±1.5% row, because the step at the trim code is 2.63% there and a trial starts as soon
+as the held code is 0.98% off. The trigger is now (target >> 7) + (target >> 8) + (target >> 10), about
+1.27%, so a trial code at slow is at most 2.63% - 1.27% = 1.36% off. A held code can still reach half the
+step plus half the hysteresis, 1.44% at slow, before its neighbour is kept. The first ramps also trimmed at
+27 C and 1.8 V, so the first window at 1.62 V held the trim code at -1.56%, which is the hold row's case and
+not tracking's. Each ramp now trims at 27 C at its own supply, as a chip does at power-up (model bench at
+slow, ``signoff sim``, 2026-12-24).

@@ -245,9 +245,11 @@ the drawn reference, are below. The results come from the final CI run recorded 
      - A reference clock that never toggles leaves code 32 and done low for ever, and a reference twice too
        fast ends at code 0 with done high.
      - silent failure of a boot clock
-     - Supervision in ct_cal (watchdog, plausibility, fallback code, fail), in the next work.
-     - not built yet
-     - Open.
+     - Supervision in ct_cal: a watchdog, a plausibility check of the final code and count, and the
+       fallback code with done and fail (T2 below).
+     - watchdog_time (project row); logic_supervision (project row)
+     - Met. A reference stuck from reset gives the fallback code, done and fail, and a reference twice too
+       fast or too slow gives the same through the plausibility check (logic bench).
    * - L6
      - ``make test`` imports numpy, scipy, matplotlib and pytest, which only .ci/run installed.
      - a fresh machine fails ``make test``
@@ -264,6 +266,64 @@ the drawn reference, are below. The results come from the final CI run recorded 
      - stability with ct_ref extracted; ``make review``
      - Met with every reference block extracted (README's results table). The string's resistors give 0.84% (res_high_po) and 0.15% (res_generic_po) of the
        charging current's noise from 10 kHz to 100 MHz at tt on the schematic, and no flicker noise.
+
+Review of the plan for supervision and tracking
+-----------------------------------------------
+
+The plan for supervision and tracking was reviewed in the same way before it was built. T2 to T5 are its
+findings. Their runs are the logic bench (Icarus, ct_cal inside the behavioural view of cold_tick), the
+watchdog bench on transistors and the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - T2
+     - A watchdog on the window's own count never runs with a reference stuck from reset. Counting from the
+       arm to twice the target trips falsely at fast, and a 17-bit counter never reaches twice a target of
+       131072 or more.
+     - supervision silent or false
+     - The watchdog counts from the arm in two parts: `window` an oscillator period up to the opening edge,
+       then one a period, each part tripping at the target, in a 19-bit counter (design notes, Watchdog
+       time at slow). target runs from 32 to 262143 and window from 1 to 255, and anything outside is
+       refused at once with the fallback code.
+     - watchdog_time (project row); logic bench cases reference stuck, stopping mid-search, target and
+       window at 0 and at their maximum
+     - Met. fail rises 2.52 µs after reset at tt and 3.33 µs at slow (``signoff sim`` of the watchdog
+       bench, 2026-12-23 and 2026-12-24), and no case of the logic bench trips falsely.
+   * - T3
+     - With the logic clock gated between tracking windows, clk_ref is seen only through synchronisers on
+       the gated clock, so the interval never ends.
+     - tracking dead, or power up 42%
+     - ct_cal_interval counts the interval on clk_ref itself and toggles a request that a two-flop
+       synchroniser on the free-running clock turns into one window. The interval is counted in windows,
+       at least 64 (design notes, Unit of the tracking interval).
+     - logic bench tracking cases; power by mode in the datasheet
+     - Met in the logic bench. Power by mode is in the datasheet.
+   * - T4
+     - A fixed dead band dithers at slow, where both codes around the target are about 1.3% away, or lets
+       the error ride past ±1.5% at fast.
+     - tracking dithers or drifts
+     - A code off the target by more than the trigger (about 1.27%) tries its neighbour and keeps it only
+       if it is nearer by the hysteresis (about 0.24%).
+     - tracking (project row, model); logic bench cases tracking at constant frequency and over a drift
+     - Met. The code held over 100 windows at constant frequency at slow and followed a drift of 8%
+       (logic bench), and the model's ramp stays within ±1.11% at tt (``signoff sim`` of the model bench,
+       2026-12-23).
+   * - T5
+     - A tracking window that fails would drive the fallback code, -24% at slow and +28% at fast.
+     - breaks hold
+     - A failed tracking window keeps the last code, reverting a trial, raises fail, and the next window
+       that closes clears it. The fallback is driven only after a failed first trim.
+     - logic bench case reference stopping during tracking
+     - Met in the logic bench. A reference that stops between tracking windows starts no window, so fail
+       stays low and the code is held (datasheet, Failure behaviour).
 
 Corner crossings
 ----------------

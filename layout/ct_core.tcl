@@ -92,7 +92,7 @@ proc core_draw {} {
     pin en metal2 0.205 1.2 0.505 [expr {$latch_y + 0.5}] 3
     tag q metal2 -1.385 [expr {$latch_y + 10.7}] -1.085 [expr {$latch_y + 11.16}]
     tag qb metal2 1.085 [expr {$latch_y + 10.7}] 1.385 [expr {$latch_y + 11.16}]
-    pin clk metal2 7.175 [expr {$latch_y + 10.7}] 7.475 [expr {$latch_y + 11.16}] 14
+    pin clk metal2 7.175 [expr {$latch_y + 10.7}] 7.475 [expr {$latch_y + 11.16}] 20
 
     # supplies: vdd rail across comparators and latch, vss rail below everything, timing cells' vss down the middle
     set left [expr {-$half - 2.0 - $bank_w}]
@@ -123,10 +123,13 @@ proc core_draw {} {
             via 1 $x $y
         }
     }
+    # each bank has its own gate lines, so that it can take a new code only while its node is in reset
     for {set bit 0} {$bit < 6} {incr bit} {
         set y [expr {-1.8 - 0.6 * $bit}]
-        hwire metal1 $y $left $right 0.32
-        pin g$bit metal1 -0.5 [expr {$y - 0.16}] 0.5 [expr {$y + 0.16}] [expr {8 + $bit}]
+        hwire metal1 $y $left -1.0 0.32
+        hwire metal1 $y 1.0 $right 0.32
+        pin ga$bit metal1 -2.0 [expr {$y - 0.16}] -1.0 [expr {$y + 0.16}] [expr {8 + $bit}]
+        pin gb$bit metal1 1.0 [expr {$y - 0.16}] 2.0 [expr {$y + 0.16}] [expr {14 + $bit}]
     }
 }
 

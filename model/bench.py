@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, decks, period, search, waveform
+from . import blocks, decks, period, search, tracking, waveform
 
 BIAS_VOLTS = (0.0, 0.11, 0.22, 0.33, 0.44)
 EVENT_CODES = (0, 32, 63)
@@ -73,11 +73,24 @@ def build(folder, header, netlist):
     runs = {code: waveform.read_table(folder / name, EVENT_COLUMNS) for code, name in zip(EVENT_CODES, files)}
     for side in ("a", "b"):
         oscillator.delays[side] = blocks.delays(oscillator, side, runs)
-    drift = {(float(temp), float(supply)): float(amps)
-             for temp, supply, amps in re.findall(r"(?m)^drift (\S+) (\S+) (\S+)\s*$", outputs["a"])}
-    if len(drift) != 9:
-        raise ValueError(f"charging current found at {len(drift)} of 9 temperatures and supplies")
-    return oscillator, drift
+    return oscillator, read_drift(outputs["a"])
+
+
+def read_drift(text):
+    """Charging current at the hold row's nine temperatures and supplies from the capacitance run's log."""
+    return tracking.Drift.from_rows(re.findall(r"(?m)^drift (\S+) (\S+) (\S+)\s*$", text))
+
+
+def track(terms, drift, measured_at, seed=SEED):
+    """The tracking ramp at each supply, each from the same trim, with its figures."""
+    ramps = {}
+    for supply in tracking.SUPPLIES:
+        trimmed, rows = tracking.track(terms, drift, supply, measured_at, NOMINAL, REFERENCE, WINDOW, TARGET,
+                                       np.random.default_rng(seed))
+        errors, changes, largest = tracking.summary(rows)
+        ramps[supply] = {"trim_code": int(trimmed), "error_pct": worst(errors), "changes": int(changes),
+                         "largest_step_pct": largest, "rows": rows}
+    return ramps
 
 
 def main():
@@ -91,6 +104,9 @@ def main():
     circuit = read_frequencies(run(folder, "whole_circuit", decks.whole_circuit(header, netlist, root, AGREEMENT_CODES)), AGREEMENT_CODES)
     agreement = {code: (frequencies[code] / circuit[code] - 1) * 100 for code in AGREEMENT_CODES}
     errors, codes = search.lock_error_pct(frequencies, NOMINAL, REFERENCE, WINDOW, TARGET, DRAWS, SEED)
+    terms = [period.terms(oscillator, code) for code in range(64)]
+    measured_at = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    ramps = track(terms, drift, measured_at)
 
     print("# model figures, parameters from block runs at this corner")
     print(f"lock_error_pct = {worst(errors):.4f}")
@@ -103,9 +119,17 @@ def main():
         print(f"f_circuit_code{code}_mhz = {circuit[code] / 1e6:.4f}")
         print(f"agreement_code{code}_pct = {agreement[code]:.4f}")
     for code in (0, 63):
-        parts = period.terms(oscillator, code)
-        for name, value in parts.items():
+        for name, value in terms[code].items():
             print(f"term_{name}_code{code}_pct = {value * frequencies[code] * 100:.3f}")
+    print("# tracking from 27 C to -40 C to 125 C after a trim at 27 C, each at its supply, the trial windows' codes included")
+    for supply, ramp in ramps.items():
+        print(f"# tracking at {supply:g} V, trim code {ramp['trim_code']}")
+        print(f"tracking_error_pct = {ramp['error_pct']:.4f}")
+        print(f"tracking_changes = {ramp['changes']}")
+        if ramp["largest_step_pct"] is None:
+            print(f"# tracking tried no neighbour at {supply:g} V")
+        else:
+            print(f"tracking_step_pct = {ramp['largest_step_pct']:.4f}")
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
@@ -113,12 +137,14 @@ def main():
         "circuit_hz": {str(code): value for code, value in circuit.items()},
         "threshold_v": oscillator.threshold,
         "current": {"volts": oscillator.current.volts.tolist(), "amps": oscillator.current.amps.tolist()},
-        "current_drift": [[temp, supply, amps] for (temp, supply), amps in sorted(drift.items())],
+        "current_drift": [[temp, supply, amps] for (temp, supply), amps in sorted(drift.points.items())],
         "capacitance": {side: {"volts": node.volts.tolist(), "base_f": node.base.tolist(), "bits_f": node.bits.tolist()}
                         for side, node in oscillator.nodes.items()},
         "delays": {side: {name: getattr(delays, name).tolist() for name in ("slopes", "comparator", "swap", "reset_charge")}
                    for side, delays in oscillator.delays.items()},
-        "terms": {str(code): period.terms(oscillator, code) for code in range(64)},
+        "terms": {str(code): parts for code, parts in enumerate(terms)},
+        "measured_at": list(measured_at),
+        "tracking": {f"{supply:g}": ramp for supply, ramp in ramps.items()},
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 

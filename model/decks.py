@@ -20,7 +20,7 @@ xbreak pg sfo sky130_fd_pr__res_generic_po w=1 l=1
 """
 
 CORE = """\
-xcore vdd 0 ready vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
+xcore vdd 0 ready vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 g0 g1 g2 g3 g4 g5 clk ct_core
 xbuffer vdd 0 clk clk_out ct_outbuf
 cload clk_out 0 100f
 """

@@ -13,10 +13,10 @@ xref vdd vss en gate top iptat icharge tail_a tail_b pg sfo ready ct_ref
 xbreak pg sfo sky130_fd_pr__res_generic_po w=1 l=1
 
 * bank drive
-xdrive vdd vss code0 code1 code2 code3 code4 code5 g0 g1 g2 g3 g4 g5 ct_bankdrv
+xdrive vdd vss ready clk code0 code1 code2 code3 code4 code5 ga0 ga1 ga2 ga3 ga4 ga5 gb0 gb1 gb2 gb3 gb4 gb5 ct_bankdrv
 
 * oscillator core and clock buffer; the latch runs once the reference is ready
-xcore vdd vss ready vref icharge tail_a tail_b g0 g1 g2 g3 g4 g5 clk ct_core
+xcore vdd vss ready vref icharge tail_a tail_b ga0 ga1 ga2 ga3 ga4 ga5 gb0 gb1 gb2 gb3 gb4 gb5 clk ct_core
 xbuffer vdd vss clk clk_out ct_outbuf
 
 * estimated wiring between the blocks until the macro is assembled: about 100 um of met2 a net at
@@ -31,11 +31,17 @@ cwire_tail_a tail_a vss 10f
 cwire_tail_b tail_b vss 10f
 cwire_ready ready vss 10f
 cwire_clk clk vss 10f
-cwire_g0 g0 vss 10f
-cwire_g1 g1 vss 10f
-cwire_g2 g2 vss 10f
-cwire_g3 g3 vss 10f
-cwire_g4 g4 vss 10f
-cwire_g5 g5 vss 10f
+cwire_ga0 ga0 vss 10f
+cwire_ga1 ga1 vss 10f
+cwire_ga2 ga2 vss 10f
+cwire_ga3 ga3 vss 10f
+cwire_ga4 ga4 vss 10f
+cwire_ga5 ga5 vss 10f
+cwire_gb0 gb0 vss 10f
+cwire_gb1 gb1 vss 10f
+cwire_gb2 gb2 vss 10f
+cwire_gb3 gb3 vss 10f
+cwire_gb4 gb4 vss 10f
+cwire_gb5 gb5 vss 10f
 
 .ends

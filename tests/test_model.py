@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import bench, blocks, period, search, waveform
+from model import bench, blocks, period, search, tracking, waveform
 
 
 def flat_oscillator(unit=10e-15, base=1e-12, amps=45e-6, delays=(1e-9, 0.2e-9, 0.1e-9)):
@@ -89,25 +89,52 @@ def test_search_lands_on_exact_target():
     assert search_once(integer_curve(), 64) == 49
 
 
-def test_tie_keeps_the_searched_code():
-    # code 37 counts 112 and code 38 counts 108, target 110 is 2 from each
-    assert search_once(integer_curve(), 110) == 37
+def test_last_step_reuses_the_trial_windows():
+    code, measured = search.trim(integer_curve(), 1e6, 1, 110, np.random.default_rng(1))
+    assert code == 37
+    assert measured == [(32, 132), (48, 68), (40, 100), (36, 116), (38, 108), (37, 112)]
 
 
-def test_unequal_neighbours_in_both_orders():
-    assert search_once(integer_curve(), 111) == 37
-    assert search_once(integer_curve(), 109) == 38
+@pytest.mark.parametrize("target, code", [
+    # searched code 37 is odd, so 38 was measured before it: 112 against 108
+    (110, 37), (111, 37), (109, 38),
+    # searched code 38 is even, so 39 was measured after it: 108 against 104
+    (106, 38), (107, 38), (105, 39),
+])
+def test_ties_and_unequal_neighbours_in_both_orders(target, code):
+    assert search_once(integer_curve(), target) == code
 
 
-def test_search_ends_at_the_ends_of_the_bank():
+def test_searched_code_zero_takes_one_more_window():
+    # code 0 counts 260 and code 1 counts 256
+    code, measured = search.trim(integer_curve(), 1e6, 1, 257, np.random.default_rng(1))
+    assert code == 1
+    assert measured[-2:] == [(1, 256), (0, 260)]
+    assert len(measured) == 7
+    assert search_once(integer_curve(), 259) == 0
+    assert search_once(integer_curve(), 258) == 0
     assert search_once(integer_curve(), 10_000) == 0
-    assert search_once(integer_curve(), 1) == 63
+
+
+def test_searched_code_63_has_no_neighbour():
+    # code 63 counts 8
+    code, measured = search.trim(integer_curve(), 1e6, 1, 1, np.random.default_rng(1))
+    assert code == 63
+    assert [trial for trial, _ in measured] == [32, 48, 56, 60, 62, 63]
+    assert search_once(integer_curve(), 8) == 63
 
 
 def test_saturated_counter_still_reads_fast():
     # each counter stops at 30, so codes up to 50 read 60; a wrapping counter would read them as slow
     assert search.trim(integer_curve(), 1e6, 1, 50, np.random.default_rng(1), limit=30)[0] == 52
     assert search.trim(integer_curve(), 1e6, 1, 50, np.random.default_rng(1))[0] == 52
+
+
+def test_saturated_count_reads_as_farthest():
+    # code 50 reads 60 with both counters stopped and code 51 reads 56, 2 from a target of 58 each
+    assert search.trim(integer_curve(), 1e6, 1, 58, np.random.default_rng(1), limit=30)[0] == 51
+    assert search.distance((30, 29), 58, limit=30) == float("inf")
+    assert search.distance((29, 29), 58, limit=30) == 0
 
 
 def test_lock_error_is_signed_against_nominal():
@@ -117,6 +144,191 @@ def test_lock_error_is_signed_against_nominal():
     assert errors == pytest.approx([0.0] * 5)
     errors, _ = search.lock_error_pct(curve, 33e6, 1e6, 1, 64, 1, 1)
     assert errors[0] == pytest.approx((32 / 33 - 1) * 100)
+
+
+TARGET = 62500
+
+
+def scripted(counts):
+    """A window that reads the given count at each code, split between the two counters."""
+    return lambda code: (counts[code] // 2, counts[code] - counts[code] // 2)
+
+
+def test_trigger_and_hysteresis_are_shifts_of_the_target():
+    assert tracking.trigger(TARGET) == 488 + 244 + 61
+    assert tracking.hysteresis(TARGET) == 122 + 30
+    assert tracking.trigger(64) == 0
+
+
+def geometric_curve(scale=1.0):
+    """32 MHz at code 20, 2% a step."""
+    return np.array([32e6 * scale * 1.02 ** (20 - code) for code in range(64)])
+
+
+def test_constant_frequency_holds_the_code():
+    random = np.random.default_rng(5)
+    curve = geometric_curve()
+    code = search.trim(curve, 32768.0, 32, TARGET, random)[0]
+    assert code == 20
+    measure = search.meter(curve, 32768.0, 32, random)
+    for _ in range(100):
+        kept, windows = tracking.step(code, measure, TARGET)
+        assert kept == 20 and len(windows) == 1
+
+
+@pytest.mark.parametrize("scale, code", [(1.015, 21), (0.985, 19)])
+def test_drift_moves_the_code_toward_the_target(scale, code):
+    measure = search.meter(geometric_curve(scale), 32768.0, 32, np.random.default_rng(5))
+    kept, windows = tracking.step(20, measure, TARGET)
+    assert kept == code
+    assert [used for used, _ in windows] == [20, code]
+
+
+@pytest.mark.parametrize("neighbour, code", [(TARGET - 740, 21), (TARGET - 748, 20), (TARGET - 800, 20)])
+def test_hysteresis_holds_a_neighbour_not_closer_by_enough(neighbour, code):
+    # 900 from the target against the neighbour's distance plus 152
+    counts = {20: TARGET + 900, 21: neighbour}
+    assert tracking.step(20, scripted(counts), TARGET)[0] == code
+
+
+def test_hysteresis_on_the_fast_side():
+    counts = {20: TARGET - 900, 19: TARGET + 740}
+    assert tracking.step(20, scripted(counts), TARGET)[0] == 19
+    counts = {20: TARGET - 900, 19: TARGET + 748}
+    assert tracking.step(20, scripted(counts), TARGET)[0] == 20
+
+
+@pytest.mark.parametrize("count, windows", [
+    (TARGET + 793, [20]), (TARGET + 794, [20, 21]), (TARGET - 793, [20]), (TARGET - 794, [20, 19]),
+])
+def test_trigger_starts_the_trial(count, windows):
+    counts = {19: TARGET, 20: count, 21: TARGET}
+    kept, taken = tracking.step(20, scripted(counts), TARGET)
+    assert [used for used, _ in taken] == windows
+    assert kept == windows[-1]
+
+
+def test_ends_of_the_bank():
+    assert tracking.step(63, scripted({63: TARGET + 1000}), TARGET) == (63, [(63, TARGET + 1000)])
+    assert tracking.step(63, scripted({63: TARGET - 1000, 62: TARGET}), TARGET)[0] == 62
+    assert tracking.step(0, scripted({0: TARGET - 1000}), TARGET) == (0, [(0, TARGET - 1000)])
+    assert tracking.step(0, scripted({0: TARGET + 1000, 1: TARGET}), TARGET)[0] == 1
+
+
+def test_saturated_count_moves_toward_slower():
+    counts = {20: 2 * search.COUNT_LIMIT, 21: 2 * search.COUNT_LIMIT - 10}
+    assert tracking.step(20, scripted(counts), 250_000)[0] == 21
+    counts = {20: 2 * search.COUNT_LIMIT, 21: 2 * search.COUNT_LIMIT}
+    assert tracking.step(20, scripted(counts), 250_000)[0] == 20
+
+
+def quadratic_table(scale=1.0):
+    """40 uA + 0.02 uA/C + 1e-4 uA/C2, times 1, 1.05 and 1.1 at the three supplies."""
+    return {(temp, supply): scale * (1 + (supply - 1.62) / 0.18 * 0.05) * (40e-6 + 0.02e-6 * temp + 1e-10 * temp**2)
+            for temp in (-40, 27, 125) for supply in (1.62, 1.8, 1.98)}
+
+
+def test_current_is_quadratic_in_temperature():
+    drift = tracking.Drift(quadratic_table())
+    assert drift.at(0, 1.62) == pytest.approx(40e-6)
+    assert drift.at(100, 1.62) == pytest.approx(43e-6)
+    assert drift.at(100, 1.98) == pytest.approx(1.1 * 43e-6)
+    assert drift.at(-40, 1.8) == pytest.approx(1.05 * (40e-6 - 0.8e-6 + 0.16e-6))
+    with pytest.raises(ValueError):
+        drift.at(27, 1.7)
+    with pytest.raises(ValueError):
+        drift.at(126, 1.8)
+
+
+def test_charge_term_follows_the_current():
+    oscillator = flat_oscillator()
+    terms = [period.terms(oscillator, code) for code in range(64)]
+    table = {key: 45e-6 for key in quadratic_table()}
+    table[(125, 1.98)] = 22.5e-6
+    table[(-40, 1.62)] = 90e-6
+    drift = tracking.Drift(table)
+    # 20 ns of charge and 2.6 ns of delays at code 0
+    assert tracking.curve(terms, drift, 27, 1.8, (27, 1.8)) == pytest.approx(period.frequency(oscillator))
+    assert tracking.curve(terms, drift, 125, 1.98, (27, 1.8))[0] == pytest.approx(1 / 42.6e-9)
+    assert tracking.curve(terms, drift, 27, 1.8, (-40, 1.62))[0] == pytest.approx(1 / 42.6e-9)
+    assert tracking.curve(terms, drift, -40, 1.62, (27, 1.8))[0] == pytest.approx(1 / 12.6e-9)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda table: {key: value for key, value in table.items() if key != (27, 1.8)},
+    lambda table: {**table, (85, 1.8): 41e-6},
+    lambda table: {**table, (27, 1.8): float("nan")},
+    lambda table: {**table, (27, 1.8): -41e-6},
+    lambda table: {**table, (-40, 1.98): 0.0},
+    lambda table: {},
+])
+def test_garbled_current_table_fails(damage):
+    with pytest.raises(ValueError):
+        tracking.Drift(damage(quadratic_table()))
+
+
+DRIFT_LOG = "\n".join(f"drift {temp} {supply} {amps}" for (temp, supply), amps in quadratic_table().items())
+
+
+def test_drift_log_gives_each_point():
+    assert bench.read_drift(DRIFT_LOG).at(100, 1.62) == pytest.approx(43e-6)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("drift 125 1.98")),
+    lambda text: text.replace("drift 27 1.8 ", "drift 27 1.8 nan "),
+    lambda text: text.replace("drift -40 1.62 ", "drift -40 1.62 garbled "),
+    lambda text: text + "\ndrift 27 1.8 4e-05",
+    lambda text: text.replace("drift 125 1.62", "drift 25 1.62"),
+    lambda text: "",
+])
+def test_garbled_drift_log_fails(damage):
+    with pytest.raises(ValueError):
+        bench.read_drift(damage(DRIFT_LOG))
+
+
+def test_ramp_turns_at_the_cold_end():
+    temperatures = tracking.ramp()
+    assert temperatures[:2] == [27, 26]
+    assert temperatures[67:69] == [-40, -39]
+    assert temperatures[-1] == 125
+    assert len(temperatures) == 68 + 165
+    assert temperatures.count(-40) == 1
+
+
+def test_summary_counts_trial_windows_in_either_order():
+    rows = [{"temp": 27, "windows": [[20, 0, 0.4]], "code": 20},
+            {"temp": 26, "windows": [[20, 0, 1.1], [21, 0, -1.6]], "code": 21, "step_pct": 2.7},
+            {"temp": 25, "windows": [[21, 0, -0.3], [22, 0, 1.9]], "code": 21, "step_pct": 2.2}]
+    errors, changes, largest = tracking.summary(rows)
+    assert bench.worst(errors) == 1.9
+    assert changes == 1
+    assert largest == 2.7
+    rows[1]["windows"][1][2], rows[2]["windows"][1][2] = -1.9, 1.6
+    rows[1]["step_pct"], rows[2]["step_pct"] = 2.2, 2.7
+    errors, _, largest = tracking.summary(rows)
+    assert bench.worst(errors) == -1.9
+    assert largest == 2.7
+
+
+def test_ramp_follows_a_falling_current():
+    oscillator = flat_oscillator(unit=20e-15, base=0.5e-12, amps=40e-6)
+    terms = [period.terms(oscillator, code) for code in range(64)]
+    frequencies = period.frequency(oscillator)
+    flat = tracking.Drift({key: 40e-6 for key in quadratic_table()})
+    trimmed, rows = tracking.track(terms, flat, 1.8, (27, 1.8), 32e6, 32768.0, 32, TARGET, np.random.default_rng(2),
+                                   temperatures=range(27, 0, -1))
+    assert all(row["code"] == trimmed and len(row["windows"]) == 1 for row in rows)
+    assert abs(frequencies[trimmed] / 32e6 - 1) < 0.01
+    # 8% less current at -40 C slows every code, so the code must fall
+    table = {(temp, supply): 40e-6 * (0.92 if temp == -40 else 1.0) for temp, supply in quadratic_table()}
+    _, rows = tracking.track(terms, tracking.Drift(table), 1.8, (27, 1.8), 32e6, 32768.0, 32, TARGET,
+                             np.random.default_rng(2))
+    cold = next(row for row in rows if row["temp"] == -40)
+    assert cold["code"] < trimmed
+    errors, changes, _ = tracking.summary(rows)
+    assert changes >= 2
+    assert abs(bench.worst(errors)) < 1.5
 
 
 def test_crossings_direction_and_time():

@@ -21,8 +21,8 @@ approximation.
        └───> │ steer ─> node a ── C0 + ct_bank ──> ct_comp a ─┐               │      │
              │       └> node b ── C0 + ct_bank ──> ct_comp b ─┴> ct_latch <──┼──────┘
              │                                                    └──> clk ──┼─> ct_outbuf ─> clk_out
-             └───────────────────────── g0 .. g5 <── ct_bankdrv <── code[5:0] ──────┘
- clk_ref, rst_n, en ─> ct_cal (SystemVerilog, on clk_out) ─> code[5:0], done
+             └──────────── ga0 .. ga5, gb0 .. gb5 <── ct_bankdrv (gated by clk, ready) <── code[5:0]
+ clk_ref, rst_n, en ─> ct_cal (SystemVerilog, on clk_out) ─> code[5:0], done, fail
 ```
 
 
@@ -38,28 +38,34 @@ The analog macro `cold_tick`:
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | vref | input | 0.45 V reference, from a source of up to 1 kohm; 2 pF of MIM decoupling is inside |
 | en | input | enable, active high; low stops the clock and resets both timing nodes, and after it rises the clock starts once the reference is ready |
-| code0 .. code5 | input | bank code, 0 is the highest frequency |
+| code0 .. code5 | input | bank code, 0 is the highest frequency; it may change at any time, and each bank takes it while its own node is in reset |
 | clk_out | output | the clock, full swing, rated into 100 fF |
 
 The calibration logic `ct_cal`, clocked by clk_out:
 
-| port | direction | width | description |
-|---|---|---|---|
-| clk | input | 1 | oscillator clock (clk_out) |
-| rst_n | input | 1 | reset, active low, asynchronous assertion and synchronised release |
-| en | input | 1 | enable; a fall before done restarts the search from bit 5 when the clock returns |
-| clk_ref | input | 1 | reference clock, asynchronous, synchronised on both oscillator edges |
-| target | input | 18 | edge count of one window, in half periods of the oscillator |
-| window | input | 8 | window length in reference periods |
-| code | output | 6 | bank code to code0 .. code5; 32 in reset |
-| done | output | 1 | trim finished, code held, the logic's clock gated off |
+| port | direction | width | range | description |
+|---|---|---|---|---|
+| clk | input | 1 | up to 85 MHz | oscillator clock (clk_out) |
+| rst_n | input | 1 | | reset, active low, asynchronous assertion and synchronised release |
+| en | input | 1 | | enable; a fall before done restarts the search from bit 5 when the clock returns |
+| clk_ref | input | 1 | see Reference clock | reference clock, asynchronous, synchronised on both oscillator edges |
+| target | input | 18 | 32 to 262143 | edge count of one window, in half periods of the oscillator |
+| window | input | 8 | 1 to 255 | window length in reference periods |
+| fallback | input | 6 | 0 to 63 | code driven after a failed first trim, usually the trim code at tt (22) |
+| track | input | 1 | | tracking after the trim |
+| interval | input | 8 | 64 to 255, less reads as 64 | windows from one tracking window to the next |
+| code | output | 6 | | bank code to code0 .. code5; 32 in reset, asynchronously |
+| done | output | 1 | | trim finished, code valid |
+| fail | output | 1 | | the first trim or the last tracking window failed |
 
-target and window are static inputs, set before en rises. The target is 2 × 32 MHz × window / f_ref.
+target, window, fallback, track and interval are static inputs, set before en rises. The target is
+2 × 32 MHz × window / f_ref. A target below 32 or a window of 0 is refused at once with the fallback code,
+done and fail.
 
 | use | f_ref | window | target | window time | search time |
 |---|---|---|---|---|---|
-| in a chip | 32.768 kHz | 32 | 62500 | 0.977 ms | about 8 ms |
-| transistor benches | 1 MHz | 1 | 64 | 1 µs | 13.4 µs to 16.3 µs |
+| in a chip | 32.768 kHz | 32 | 62500 | 0.977 ms | about 6 ms |
+| transistor benches | 1 MHz | 1 | 64 | 1 µs | 8.98 µs at tt |
 
 ## Operating conditions
 
@@ -96,15 +102,17 @@ where each comes from.
 ## Calibration
 
 After rst_n rises with en high, ct_cal synchronises the release over two clock edges and starts at code 32. It
-tests bits 5 down to 0. For each bit it waits for a rising edge of the synchronised reference, counts
-oscillator edges on both clock edges for `window` reference periods, and keeps the bit while the count is at
-least `target` (a higher code is slower). It then measures the searched code again and the neighbour on the
-side of the target, keeps the nearer of the two (a tie keeps the searched code), raises done and gates its
-own clock. Eight windows are counted in all, each up to one reference period longer than `window` for the
-wait. The code changes only on an oscillator edge.
+tests bits 5 down to 0. For each bit it waits for the first edge of either kind of the synchronised
+reference, counts oscillator edges on both clock edges for `window` reference periods, closing on the same
+kind of edge, and keeps the bit while the count is at least `target` (a higher code is slower). The searched
+code was counted at its lowest kept bit and the code above it at its lowest dropped bit, so the nearer of
+the two is kept from those counts (a tie keeps the searched code). A search that keeps no bit counts code 0
+once more. Six windows are counted in all, each up to half a reference period longer than `window` for the
+wait. The code changes only on an oscillator edge. done then rises and ct_cal gates its own clock.
 
 If en falls before done, the oscillator stops and the search restarts from bit 5 when en returns. After done
-the code is held until the next reset. A count that saturates (17 bits a counter) still reads as too fast.
+the code is held until the next reset, or moved by tracking. A count that saturates (17 bits a counter)
+still reads as too fast.
 
 The trim lands on the code nearest 32 MHz, so its error after trim is at most half the step at that code
 plus one count of the window. The hold figures in the README include that error, since the hold bench trims at 27 C
@@ -113,6 +121,78 @@ and 1.8 V and then measures at each temperature and supply.
 The trim follows the reference: with clk_ref off by -2% or +2%, the model's search in a 1 ms window lands
 -2.13% and +1.74% off 32 MHz at tt, -3.15% and +2.00% at slow, and -2.59% and +1.85% at fast (model, 50 draws of
 the reference phase each, Model records in doc/model_records.rst from `make model-records`, 2026-12-23).
+
+## Integration
+
+### Reference clock
+
+| parameter | requirement |
+|---|---|
+| frequency | any, with target = 2 × 32 MHz × window / f_ref from 32 to 262143; 32.768 kHz in a chip |
+| duty cycle | any; a window opens and closes on the same kind of edge |
+| high and low time | each at least 24 ns, two periods of the fastest clock (85 MHz), so that both synchronisers see every level |
+| missing | no edge within target / window oscillator periods after a window is armed (two reference periods at 32 MHz), or more than 2 × target half periods inside a window |
+
+One count of the window is 1/target of the frequency. A target of 64 (1 µs window at 1 MHz) resolves 1.6%,
+enough for the benches, and the 1 ms window in a chip resolves 0.0016%.
+
+### Sequences
+
+| step | what happens | time at 32.768 kHz, window 32 | time at 1 MHz, window 1 |
+|---|---|---|---|
+| reset | code 32 at once, done and fail low | | |
+| release | two clock edges, then the first window is armed | | |
+| search | six windows, a seventh at code 0 when no bit is kept | about 6 ms | 8.98 µs at tt (trim bench) |
+| check | the final code is kept, or the fallback is driven with fail | two clock periods | two clock periods |
+| done | code valid, the logic's clock gated off | | |
+| tracking (track high) | every interval windows: one window on the code, a second on its neighbour when the count is off by more than the trigger | one or two windows every 62.5 ms at the minimum interval | |
+
+code is valid from the clock edge on which done rises. A zero-delay simulation of the behavioural view
+(views/cold_tick.sv) shows code one step after done, so a testbench should sample code on a later edge.
+With track high, a code more than about 1.27% of the target from the target tries its neighbour, and keeps it
+only when the neighbour is nearer by about 0.24% of the target, so the code moves by at most one step a
+tracking window and never dithers between two codes. The code may change while the clock runs, since each
+bank takes a new code while its own node is in reset, and no period across a change lies outside the two
+codes' periods by more than 0.5% (codestep rows).
+
+### Failure behaviour
+
+Each case runs in the logic bench (tests/logic/ct_cal_tb.sv, ct_cal inside the behavioural view), except
+where the source names a transistor bench.
+
+| case | code | done | fail | source |
+|---|---|---|---|---|
+| reference stuck from reset | fallback | 1 | 1 | logic bench; watchdog bench, fail 2.52 µs after reset at tt |
+| reference stopping mid-search | fallback | 1 | 1 | logic bench |
+| reference twice too fast | fallback (the search ends at code 0) | 1 | 1 | logic bench |
+| reference twice too slow | fallback (the search ends at code 63) | 1 | 1 | logic bench |
+| final count more than 4% from the target | fallback | 1 | 1 | logic bench |
+| target below 32 or window 0 | fallback, at once | 1 | 1 | logic bench |
+| target 262143 | fallback (the counters cannot reach it) | 1 | 1 | logic bench |
+| window 255 | trimmed | 1 | 0 | logic bench |
+| reference stopping during a tracking window | last code, a trial undone | 1 | 1, cleared by the next window that closes | logic bench |
+| reference stopping between tracking windows | last code | 1 | 0 | no window starts, so nothing trips |
+| reset during tracking | 32, then a new trim | 0, then 1 | 0 | logic bench |
+| en falling during tracking | last code, a trial undone | 1 | 0 | logic bench |
+| tracking at constant frequency | held over 100 windows | 1 | 0 | logic bench |
+| tracking over a drift of 8% | within one code of the nearest in every window | 1 | 0 | logic bench |
+
+The fallback code is only as good as the corner allows: code 22 runs at 31.77 MHz at tt and 24.31 MHz at
+slow (watchdog bench, ``signoff sim`` at tt and slow, 2026-12-23 and 2026-12-24).
+
+### Power by mode
+
+| mode | analog | ct_cal | source |
+|---|---|---|---|
+| en low | 0.005 µW | LEAKAGE | analog: power bench at tt, `signoff sim`, 2026-12-24; ct_cal: flow |
+| search | 0.606 mW | SEARCH | analog: power bench at tt, code 22 held; ct_cal: flow, `make flow-power` |
+| trimmed, idle | 0.606 mW | IDLE | same |
+| tracking at the minimum interval | 0.606 mW | TRACKING | same, the search's power for one window in 64 added to the idle power |
+
+The analog figures come from the whole circuit on transistors with every analog block extracted. ct_cal's
+figures come from the routed netlist at 32 MHz and tt (OpenROAD report_power), during the search with the
+activity of an Icarus run of the routed netlist through one search, and between windows with only the
+free-running clock's branch switching.
 
 ## Plots
 
@@ -147,7 +227,7 @@ passes DRC in KLayout and Magic and matches LVS in its own configuration of kind
 | ct_ref | 67.5 µm by 35.4 µm | 2388 µm² | 389 fF | the four mirror copies common-centroid in one row with dummies, PTAT units about the diode, both string resistors in strips between dummy strips |
 | ct_outbuf | 3.8 µm by 9.4 µm | 36 µm² | 6 fF | |
 
-ct_bankdrv is six kit buffers and stays a netlist until the macro is assembled. ct_cal places and routes alone
+ct_bankdrv (six kit buffers and a transmission gate a bit for each bank) stays a netlist until the macro is assembled. ct_cal places and routes alone
 in the stock OpenROAD flow, on a 164.7 µm square sky130hd floorplan with 49% of its core in cells.
 
 ![drawn blocks](blocks.png)
