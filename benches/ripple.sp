@@ -23,6 +23,9 @@ cload clk_out 0 100f
 
 * latch set and both nodes empty, so the operating point has no metastable latch to settle
 .ic v(xdut.xcore.q)={vdd} v(xdut.xcore.qb)=0 v(xdut.xcore.node_a)=0 v(xdut.xcore.node_b)=0
+* bank b's gate lines, closed while node b takes the first ramp, start at code 0, so that the first half
+* period is the shortest and does not depend on the level that leakage gives a floating line
+.ic v(xdut.gb0)=0 v(xdut.gb1)=0 v(xdut.gb2)=0 v(xdut.gb3)=0 v(xdut.gb4)=0 v(xdut.gb5)=0
 
 .control
 set num_threads=1

@@ -24,6 +24,9 @@ cload clk_out 0 100f
 
 * latch set and both nodes empty, so the operating point has no metastable latch to settle
 .ic v(xdut.xcore.q)={vdd} v(xdut.xcore.qb)=0 v(xdut.xcore.node_a)=0 v(xdut.xcore.node_b)=0
+* bank b's gate lines, closed while node b takes the first ramp, start at code 0, so that the first half
+* period is the shortest and does not depend on the level that leakage gives a floating line
+.ic v(xdut.gb0)=0 v(xdut.gb1)=0 v(xdut.gb2)=0 v(xdut.gb3)=0 v(xdut.gb4)=0 v(xdut.gb5)=0
 
 * calibration logic, fallback code 22; bridge delays are set because xspice defaults to 1 ns
 abridge_in [rst_n en clk_ref clk_out] [rst_digital en_digital ref_digital clk_digital] bridge_in

@@ -523,9 +523,15 @@ Twelve kit latches (sky130_fd_sc_hd__dlxtp_1) were tried first and gave the same
 (power bench at tt, 115 s against 67 s), and latches that open only on a change of code cost more still
 (142 s). The transmission gates and their control add 38 transistors and about 7% (72 s).
 
-A deck that starts from an operating point with the core running leaves the closed bank's gate lines at
-levels that leakage sets, so the first half period after the start may run on another code. Every bench
-measures from the first rising edge of clk_out or later, by which time both banks hold the code.
+A deck that starts from an operating point with the core running leaves the closed bank's gate lines
+floating, and ngspice's gmin across the two junctions of each transmission gate puts them at half the
+supply. In the first fresh-clone CI run with the gates (commit 4b2ff73, 2026-12-24) the range bench and every
+hold run at slow gave no oscillation: their short runs measure two periods from the first rising edge, and a
+first ramp with every unit's switch half on at slow did not leave room for them. Every deck that starts from
+such an operating point now also sets bank b's gate lines to code 0 with its .ic line, so the first ramp is
+the shortest. The range run at slow then gave 43.20 MHz at code 0 and the hold run at -40 C and 1.62 V
+-2.59% (``signoff sim`` at slow, 2026-12-24). In silicon the lines start unknown, and both banks take the
+code while ready is low.
 
 Tracking's trial code at slow
 -----------------------------
