@@ -439,6 +439,16 @@ runs in place of seven and found the same codes at tt, slow and fast at 27 C and
 with the trim runs at 2963 s against 3403 s. Every figure was the same to two decimals, and the lock error
 moved by at most 0.0014% (-0.6073% to -0.6059% at slow).
 
+With the supervision and tracking work, the watchdog and codestep benches were added at every corner and the
+bank's transmission gates joined every whole-circuit run. The first fresh-clone run (commit 4b2ff73,
+2026-12-24) took 204.9 CPU-minutes, and the next (commit ecd97a7, with the hold and range runs at slow
+working again) 179.8. The power bench took 72 s of CPU in the first and 47 s in the second, 38 s alone and
+41 to 47 s with eight copies at once on an idle machine, so the machine's speed moved between the two runs
+and most of the gap is that. Twelve kit latches in place of the transmission gates would have cost about
+70% on every whole-circuit run (Code change during a ramp). The budget is not met. The hold bench repeats
+the same search at 27 C and 1.8 V in each of its nine nominal points at a corner, which is the largest
+share left to cut.
+
 Supply ripple on the mirror's gate
 ----------------------------------
 

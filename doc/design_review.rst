@@ -295,8 +295,8 @@ watchdog bench on transistors and the model bench.
        refused at once with the fallback code.
      - watchdog_time (project row); logic bench cases reference stuck, stopping mid-search, target and
        window at 0 and at their maximum
-     - Met. fail rises 2.52 µs after reset at tt and 3.33 µs at slow (``signoff sim`` of the watchdog
-       bench, 2026-12-23 and 2026-12-24), and no case of the logic bench trips falsely.
+     - Met. fail rises 2.51 µs, 3.32 µs and 1.95 µs after reset at tt, slow and fast (watchdog bench of the
+       final CI run), and no case of the logic bench trips falsely.
    * - T3
      - With the logic clock gated between tracking windows, clk_ref is seen only through synchronisers on
        the gated clock, so the interval never ends.
@@ -305,7 +305,9 @@ watchdog bench on transistors and the model bench.
        synchroniser on the free-running clock turns into one window. The interval is counted in windows,
        at least 64 (design notes, Unit of the tracking interval).
      - logic bench tracking cases; power by mode in the datasheet
-     - Met in the logic bench. Power by mode is in the datasheet.
+     - Met in the logic bench. Tracking at the minimum interval adds 0.012 to 0.024 mW to ct_cal's 0.080 mW
+       between windows, 2% to 4% of the analog 0.607 mW (``make flow-power`` on the final CI run's routed
+       result, datasheet, Power by mode).
    * - T4
      - A fixed dead band dithers at slow, where both codes around the target are about 1.3% away, or lets
        the error ride past ±1.5% at fast.
@@ -314,8 +316,8 @@ watchdog bench on transistors and the model bench.
        if it is nearer by the hysteresis (about 0.24%).
      - tracking (project row, model); logic bench cases tracking at constant frequency and over a drift
      - Met. The code held over 100 windows at constant frequency at slow and followed a drift of 8%
-       (logic bench), and the model's ramp stays within ±1.11% at tt (``signoff sim`` of the model bench,
-       2026-12-23).
+       (logic bench), and the model's ramps stay within ±1.28% at tt, ±1.43% at slow and +1.28% at fast with
+       the trigger raised to about 1.27% (final CI run; design notes, Tracking's trial code at slow).
    * - T5
      - A tracking window that fails would drive the fallback code, -24% at slow and +28% at fast.
      - breaks hold

@@ -31,8 +31,8 @@ above the mirror's drain, so ct_ota cannot drive it to the rail.
 
 ## Results
 
-All figures below come from the final CI run, `.ci/run` in a fresh clone of commit e7eadf6 with an empty
-HOME on 2026-12-23 (see Run time), with every analog block extracted in the same run. The corners are tt
+All figures below come from the final CI run, `.ci/run` in a fresh clone of commit ecd97a7 with an empty
+HOME on 2026-12-24 (see Run time), with every analog block extracted in the same run. The corners are tt
 (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 125 C).
 Rows of the locked limits come first, then the project's own rows of signoff/cold_tick.toml, then each drawn
 block's own configuration. The datasheet, doc/datasheet.md, carries the other figures, the conditions and
@@ -40,27 +40,31 @@ the plots.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_typical, lock: error after trim, 1 us window, logic in the loop | within ±5% | -0.73% | -0.61% | -0.38% |
-| hold: error against 32 MHz after a trim at 27 C and 1.8 V, nine points of temperature and supply | within ±4% | -2.41% to -0.17% | -2.97% to +0.40% | -1.95% to +0.90% |
-| drift from the trimmed frequency, same points (stretch, not met) | within ±1.5% | -1.77% to +0.48% | -2.15% to +1.25% | -2.36% to +0.47% |
-| range_code0 | at least 42 MHz | 54.90 MHz | 43.05 MHz | 70.35 MHz |
-| range_code63 | at most 24 MHz | 17.83 MHz | 13.52 MHz | 23.20 MHz |
-| carry_monotonic: smallest major-carry step | above 0 | 1.42% | 1.59% | 1.41% |
-| carry_mismatch: smallest step over ten seeds | above 0 | 1.27% | | |
-| startup: slowest of enable step, supply ramp and late vref, to every period within 4% | at most 2 us | 1.01 us | 1.35 us | 1.00 us |
+| function_typical, lock: error after trim, 1 us window, logic in the loop | within ±5% | -0.49% | -0.31% | -0.22% |
+| hold: error against 32 MHz after a trim at 27 C and 1.8 V, nine points of temperature and supply | within ±4% | -2.13% to +0.13% | -2.59% to +0.80% | -1.77% to +1.08% |
+| drift from the trimmed frequency, same points (stretch, not met) | within ±1.5% | -1.79% to +0.48% | -2.17% to +1.23% | -2.38% to +0.46% |
+| range_code0 | at least 42 MHz | 54.92 MHz | 43.20 MHz | 70.77 MHz |
+| range_code63 | at most 24 MHz | 17.84 MHz | 13.52 MHz | 23.22 MHz |
+| carry_monotonic: smallest major-carry step | above 0 | 1.25% | 1.48% | 1.48% |
+| carry_mismatch: smallest step over ten seeds | above 0 | 1.13% | | |
+| startup: slowest of enable step, supply ramp and late vref, to every period within 4% | at most 2 us | 1.01 us | 1.35 us | 1.03 us |
 | stability: smaller of the OTA and mirror loop margins | at least 45 deg | 63.3 deg | 61.3 deg | 65.8 deg |
-| power, code 22 held | below 0.9 mW | 0.602 mW | | |
-| lock_model: error after trim, 1 ms window (model) | within ±1.5% | -0.67% | -0.26% | -0.32% |
-| model_steps: each of the 63 steps (model, not met, out of reach in the lock) | 0.3% to 2.5% | 1.09% to 3.17% | 1.08% to 3.47% | 0.99% to 3.25% |
-| agreement: worst of codes 0, 21, 42, 63, model against the extracted circuit | within ±2% | -0.36% | +0.62% | -0.38% |
+| power, code 22 held | below 0.9 mW | 0.607 mW | | |
+| lock_model: error after trim, 1 ms window (model) | within ±1.5% | -0.38% | -0.26% | -0.30% |
+| model_steps: each of the 63 steps (model, not met, out of reach in the lock) | 0.3% to 2.5% | 1.09% to 3.17% | 1.09% to 3.48% | 1.00% to 3.23% |
+| agreement: worst of codes 0, 21, 42, 63, model against the extracted circuit | within ±2% | -0.34% | -0.30% | -0.74% |
 | jitter: rms period jitter, estimate from .noise (stretch, not met) | at most 20 ps | 30.0 ps | 23.3 ps | 56.3 ps |
-| logic_bench, logic_reset: failed cases of 13, unknown outputs after reset (Icarus) | 0 | 0, 0 | | |
-| flow_setup, flow_hold, flow_route: ct_cal at 85 MHz, ss and ff corners, 5% derate (OpenROAD) | at least 0 ns, 0 ns, no violation | 0.915 ns, 0.136 ns, 0 | | |
-| startup_overspeed: largest period's frequency over the settled one, every start-up case | at most 10% | +0.35% | +0.46% | +0.11% |
+| logic_bench, logic_reset: failed search cases of 13, unknown outputs after reset (Icarus) | 0 | 0, 0 | | |
+| flow_setup, flow_hold, flow_route: ct_cal at 85 MHz, ss and ff corners, 5% derate (OpenROAD) | at least 0 ns, 0 ns, no violation | 0.537 ns, 0.151 ns, 0 | | |
+| startup_overspeed: largest period's frequency over the settled one, every start-up case | at most 10% | +0.34% | +0.65% | +0.03% |
 | startup_no_vref: crossings of clk_out with vref at 0 V | 0 | 0 | 0 | 0 |
-| supply_ripple: each period against the settled one, 20 mV at 3 and 20 MHz, ±50 mV steps | within ±4% | -1.90% to +1.28% | -1.23% to +1.53% | -1.18% to +1.15% |
-| hold_mismatch: mean ± 3 sigma of ten seeds at 1.62 V (not met) | within ±4% | | -4.41% to +0.46% | -4.13% to -0.38% |
-| core_code0 (ct_core.toml): the core alone at code 0, fed with ct_ref's currents | at least 42 MHz | 55.99 MHz | 43.54 MHz | 71.80 MHz |
+| supply_ripple: each period against the settled one, 20 mV at 3 and 20 MHz, ±50 mV steps | within ±4% | -2.27% to +2.31% | -2.51% to +2.43% | -1.14% to +1.20% |
+| hold_mismatch: mean ± 3 sigma of ten seeds at 1.62 V (not met) | within ±4% | | -5.15% to +0.49% | -4.13% to -0.37% |
+| codestep_short, codestep_long: shortest and longest period across a code change, against the two codes' own | at least -0.5%, at most +0.5% | -0.008%, +0.015% | -0.022%, +0.009% | -0.002%, +0.022% |
+| tracking: worst window's error over a -40 C to 125 C ramp at each supply, trial windows included (model) | within ±1.5% | -1.28% to +1.28% | -1.43% to +1.43% | +0.90% to +1.28% |
+| watchdog_time: reset to fail with clk_ref stuck low, 1 us window | at most 5 us | 2.51 us | 3.32 us | 1.95 us |
+| logic_supervision: failed supervision and tracking cases of 17 (Icarus) | 0 | 0 | | |
+| core_code0 (ct_core.toml): the core alone at code 0, fed with ct_ref's currents | at least 42 MHz | 55.90 MHz | 43.56 MHz | 71.77 MHz |
 | bias_start (ct_bias.toml): iptat at half its settled value after enable or a supply ramp | at most 1 us | 0.28 us | 0.39 us | 0.25 us |
 | ota_gain (ct_ota.toml): open-loop DC gain at the string's operating point | at least 60 dB | 69.6 dB | 67.2 dB | 61.7 dB |
 | ref_copies (ct_ref.toml): spread of icharge, tail_a and tail_b, mean + 3 sigma of ten seeds | at most 6% | 4.85% | | |
@@ -96,9 +100,9 @@ missing or garbled outputs to known answers.
 
 `make model-records` runs the model bench at each corner and writes doc/model_records.rst (the 64-code
 curves, the trim against a reference off by -5% to +5%, the step against the bank's sizing and the charging
-current's drift) and the logic bench's curves in tests/cases/. The committed records were made on
-2026-12-23 with the core extracted and the reference blocks from their schematics, before ct_ref gained its
-ready output, and were not rerun in this work.
+current's drift), the logic bench's curves in tests/cases/ and the behavioural view's period tables. The
+committed records were made on 2026-12-24 with every analog block extracted, before tracking's trigger was
+raised to 1.27%, which none of their figures uses.
 
 The step row is not met: a binary bank with uniform units makes the step at code 0 about one unit's
 capacitance over the node's. The lock carries it as out of reach with three attempts, which are also in the
@@ -134,7 +138,9 @@ Icarus by the `logic` bench (benches/logic.sh):
 flow/run.sh runs the kit's stock OpenROAD flow (ORFS, sky130hd) on ct_cal at 85 MHz, the oscillator's fastest
 clock, with the ss 100 C 1.60 V and ff -40 C 1.95 V corners and a 5% derate, in build/flow, and prints the
 routed result's setup and hold slack and violation count as the `flow` bench. In the final CI run the die is
-164.7 um square, 1740 cells before fill, 49% of the core area in cells.
+219.2 um square, 3077 cells before fill (607 of them taps, 242 flops and the clock gate's latch), 48% of the
+core area in cells. `make flow-power` then gave 0.832 mW during the search and 0.080 mW between tracking
+windows at 32 MHz and tt (datasheet, Power by mode).
 
 ## Ports
 
@@ -205,20 +211,23 @@ The four planted faults, each a patch applied to a copy, were caught in the fina
 
 | fault | slip | caught by |
 |---|---|---|
-| ota_miller_on_diode | a via stack in ct_ota's layout script that ties the Miller capacitor to the mirror's diode side | stability: -56.2, -54.2 and -57.2 deg at tt, slow and fast |
+| ota_miller_on_diode | a via stack in ct_ota's layout script that ties the Miller capacitor to the mirror's diode side | stability: three margins out, down to -57.2 deg at fast |
 | bank_unit_on_wrong_bit | one bit-4 unit on bit 3's gate line in the bank's layout script | LVS of ct_core.toml |
-| bankdrv_bits_crossed | the drivers of bits 4 and 5 crossed in ct_bankdrv, so code 21 runs as code 37 | agreement: 31.4%, 31.9% and 30.5% at tt, slow and fast |
-| logic_tie_inverted | ct_cal's tie rule inverted | logic_bench: 1 failure (the tie case) |
+| bankdrv_bits_crossed | the buffers of bits 4 and 5 crossed in ct_bankdrv, so code 21 runs as code 37 | agreement: 30.3% to 31.9% at the three corners |
+| logic_tie_inverted | ct_cal's tie rule inverted, so a tie moves to the neighbour | logic_bench: 1 failure (the tie case) |
 
 ## Run time
 
-The final `.ci/run` in a fresh clone of commit e7eadf6 with an empty HOME on 2026-12-23 took 1398 s and 148.1
-CPU-minutes (user and system) with nproc 8, as .ci/run printed them. The longest runs are the trim bench (ct_cal
-in Verilator, ending 1.2 us after done, 15 to 18 minutes a corner), the hold bench's 27 points and the 20 seeds
-of hold_mismatch (29 to 69 s each, 36 minutes in all), the range bench's 13 runs (13 minutes), and the
-start-up and ripple benches (3 to 5 minutes a corner each), as timed from the run folders. CI aims at 30
-minutes and must land within 120 minutes on a machine with 2 cores, so its CPU time is kept under 150
-CPU-minutes. The margin is thin, because the machine's load moves the figure: the same benches with the trim
-bench running to 18 us took 129.5, 146.0 and 155.7 CPU-minutes in three fresh-clone runs on this machine the
-same day (design notes, CI time with every block extracted). The first fresh-clone run with every block
-extracted took 169.9 CPU-minutes, and the hold and range decks were shortened then.
+The final `.ci/run` in a fresh clone of commit ecd97a7 with an empty HOME on 2026-12-24 took 1744 s and 179.8
+CPU-minutes (user and system) with nproc 8, as .ci/run printed them. That is over the 150 CPU-minutes that
+CI is kept under, and it is not met. On a machine with 2 cores it comes to about 90 minutes of simulation,
+inside the 120 minutes allowed, but without margin. Timed from the run folders, the hold bench's 27 points
+and the 20 seeds of hold_mismatch took 47 minutes in all (35 to 86 s each), the trim bench 34 minutes (664 to
+697 s a corner, ending 0.7 us after done), the range bench's 13 runs 17 minutes, the start-up and ripple
+benches 15 and 14 minutes, the watchdog bench 11 minutes, the flow 10 minutes on two threads, the model bench
+8 minutes and the codestep bench 6 minutes. This work added the watchdog and codestep benches (17 minutes) and
+the bank's transmission gates, which cost about 7% of every whole-circuit run, while the trim bench fell from
+49 to 34 minutes with the shorter search. The run before it, of commit 4b2ff73 the same day, took 204.9
+CPU-minutes, while the power bench there took 72 s against 38 s alone and 41 to 47 s with eight copies at
+once later, so the machine's own speed moves the figure by a fifth or more (design notes, CI time with every
+block extracted).

@@ -65,7 +65,7 @@ done and fail.
 | use | f_ref | window | target | window time | search time |
 |---|---|---|---|---|---|
 | in a chip | 32.768 kHz | 32 | 62500 | 0.977 ms | about 6 ms |
-| transistor benches | 1 MHz | 1 | 64 | 1 µs | 8.98 µs at tt |
+| transistor benches | 1 MHz | 1 | 64 | 1 µs | 8.96 to 8.98 µs after reset (trim bench, final CI run) |
 
 ## Operating conditions
 
@@ -87,17 +87,18 @@ where each comes from.
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | trim code, 1 µs window | f_ref 1 MHz, logic in the loop | 10 (slow) | 22 | 37 (fast) | | extracted, trim bench of the final CI run |
-| start-up time, enable step | to every period within 4% of the settled one | 0.97 (tt, fast) | 0.97 | 1.35 (slow) | µs | extracted, startup bench of the final CI run |
-| start-up time, supply ramp with en high | same | 1.00 (fast) | 1.01 | 1.26 (slow) | µs | same |
+| start-up time, enable step | to every period within 4% of the settled one | 0.99 (fast) | 1.00 | 1.35 (slow) | µs | extracted, startup bench of the final CI run |
+| start-up time, supply ramp with en high | same | 1.01 (tt) | 1.01 | 1.26 (slow) | µs | same |
 | start-up time, vref 300 ns after vdd and en | same, from vref | 0.43 (fast) | 0.53 | 0.66 (slow) | µs | same |
 | hold error with ten mismatch seeds | tt, 1.8 V, -40 C and 125 C | -2.02 (-40 C) | | +0.93 (125 C) | % | extracted, `make mismatch`, 2026-12-23 |
 | duty cycle of clk_out, ten mismatch seeds | tt, 1.8 V, -40 C and 125 C | 49.5 | | 52.9 | % | extracted, `make mismatch`, 2026-12-23 |
-| duty cycle of clk_out, ten mismatch seeds | slow and fast, 1.62 V, corner's temperature | 49.4 | | 53.2 | % | extracted, hold_mismatch in the final CI run |
+| duty cycle of clk_out, ten mismatch seeds | slow and fast, 1.62 V, corner's temperature | 47.0 | | 53.3 | % | extracted, hold_mismatch in the final CI run |
 | charging current into the core | | 36.42 (slow) | 42.19 | 49.79 (fast) | µA | ct_ref extracted, its reference bench, 2026-12-23 |
 | comparator tail current | | 35.92 (slow) | 42.49 | 50.90 (fast) | µA | same |
 | PTAT current of ct_bias | | 7.30 (slow) | 9.92 | 14.05 (fast) | µA | ct_bias extracted, bias bench of the final CI run |
 | string's share of the charging current's noise, 10 kHz to 100 MHz | tt | | 0.84 (res_high_po), 0.15 (res_generic_po) | | % | ct_ref schematic, `make review` (dr_string_noise) |
-| ct_cal placed and routed | sky130hd, 85 MHz | | 164.7 µm square, 1740 cells before fill | | | flow bench of the final CI run |
+| ct_cal placed and routed | sky130hd, 85 MHz | | 219.2 µm square, 3077 cells before fill, 242 flops | | | flow bench of the final CI run |
+| fallback code 22 | clk_ref stuck low | 24.37 (slow) | 31.86 | 40.91 (fast) | MHz | extracted, watchdog bench of the final CI run |
 
 ## Calibration
 
@@ -119,8 +120,8 @@ plus one count of the window. The hold figures in the README include that error,
 and 1.8 V and then measures at each temperature and supply.
 
 The trim follows the reference: with clk_ref off by -2% or +2%, the model's search in a 1 ms window lands
--2.13% and +1.74% off 32 MHz at tt, -3.15% and +2.00% at slow, and -2.59% and +1.85% at fast (model, 50 draws of
-the reference phase each, Model records in doc/model_records.rst from `make model-records`, 2026-12-23).
+-2.26% and +1.58% off 32 MHz at tt, -2.82% and +2.44% at slow, and -1.77% and +2.77% at fast (model, 50 draws of
+the reference phase each, Model records in doc/model_records.rst from `make model-records`, 2026-12-24).
 
 ## Integration
 
@@ -142,7 +143,7 @@ enough for the benches, and the 1 ms window in a chip resolves 0.0016%.
 |---|---|---|---|
 | reset | code 32 at once, done and fail low | | |
 | release | two clock edges, then the first window is armed | | |
-| search | six windows, a seventh at code 0 when no bit is kept | about 6 ms | 8.98 µs at tt (trim bench) |
+| search | six windows, a seventh at code 0 when no bit is kept | about 6 ms | 8.96 to 8.98 µs |
 | check | the final code is kept, or the fallback is driven with fail | two clock periods | two clock periods |
 | done | code valid, the logic's clock gated off | | |
 | tracking (track high) | every interval windows: one window on the code, a second on its neighbour when the count is off by more than the trigger | one or two windows every 62.5 ms at the minimum interval | |
@@ -162,7 +163,7 @@ where the source names a transistor bench.
 
 | case | code | done | fail | source |
 |---|---|---|---|---|
-| reference stuck from reset | fallback | 1 | 1 | logic bench; watchdog bench, fail 2.52 µs after reset at tt |
+| reference stuck from reset | fallback | 1 | 1 | logic bench; watchdog bench, fail 1.95 to 3.32 µs after reset (final CI run) |
 | reference stopping mid-search | fallback | 1 | 1 | logic bench |
 | reference twice too fast | fallback (the search ends at code 0) | 1 | 1 | logic bench |
 | reference twice too slow | fallback (the search ends at code 63) | 1 | 1 | logic bench |
@@ -177,27 +178,32 @@ where the source names a transistor bench.
 | tracking at constant frequency | held over 100 windows | 1 | 0 | logic bench |
 | tracking over a drift of 8% | within one code of the nearest in every window | 1 | 0 | logic bench |
 
-The fallback code is only as good as the corner allows: code 22 runs at 31.77 MHz at tt and 24.31 MHz at
-slow (watchdog bench, ``signoff sim`` at tt and slow, 2026-12-23 and 2026-12-24).
+The fallback code is only as good as the corner allows: code 22 runs at 31.86 MHz at tt, 24.37 MHz at slow
+and 40.91 MHz at fast (extracted, watchdog bench of the final CI run).
 
 ### Power by mode
 
-| mode | analog | ct_cal | source |
+| mode | analog | ct_cal | total |
 |---|---|---|---|
-| en low | 0.005 µW | LEAKAGE | analog: power bench at tt, `signoff sim`, 2026-12-24; ct_cal: flow |
-| search | 0.606 mW | SEARCH | analog: power bench at tt, code 22 held; ct_cal: flow, `make flow-power` |
-| trimmed, idle | 0.606 mW | IDLE | same |
-| tracking at the minimum interval | 0.606 mW | TRACKING | same, the search's power for one window in 64 added to the idle power |
+| en low | 0.005 µW | 0.012 µW (leakage) | 0.017 µW |
+| search | 0.607 mW | 0.832 mW | 1.44 mW |
+| trimmed, idle | 0.607 mW | 0.080 mW | 0.687 mW |
+| tracking at the minimum interval | 0.607 mW | 0.092 to 0.104 mW | 0.70 to 0.71 mW |
 
-The analog figures come from the whole circuit on transistors with every analog block extracted. ct_cal's
-figures come from the routed netlist at 32 MHz and tt (OpenROAD report_power), during the search with the
-activity of an Icarus run of the routed netlist through one search, and between windows with only the
-free-running clock's branch switching.
+The analog figures come from the power bench at tt in the final CI run, the whole circuit on transistors with
+every analog block extracted, code 22 held and, for en low, an operating point with en at 0 V. ct_cal's figures
+come from `make flow-power` on the routed result of the same run, at 32 MHz and tt (OpenROAD report_power):
+during the search with the activity of an Icarus run of the routed netlist through one search, and between
+windows with only the free-running clock's branch switching. Tracking adds the search's power for one window
+in 64, or two when the neighbour is tried. Between windows 0.073 mW of ct_cal's 0.080 mW is its clock tree on
+the free-running clock, which feeds the wake synchroniser and the clock gate, so ct_cal idles at 13% of the
+analog power whether or not track is high.
 
 ## Plots
 
-The plots are made by `make plots` (doc/plots.py) from the final CI run of the README (`.ci/run` in a fresh clone
-of commit e7eadf6, 2026-12-23), with every analog block extracted.
+The plots are made by `make plots` (doc/plots.py) from the CI run of commit e7eadf6 (`.ci/run` in a fresh clone,
+2026-12-23), with every analog block extracted, before the supervision and tracking work, and were not remade
+for the final CI run.
 
 ![frequency against code](frequency_code.png)
 
@@ -228,7 +234,7 @@ passes DRC in KLayout and Magic and matches LVS in its own configuration of kind
 | ct_outbuf | 3.8 µm by 9.4 µm | 36 µm² | 6 fF | |
 
 ct_bankdrv (six kit buffers and a transmission gate a bit for each bank) stays a netlist until the macro is assembled. ct_cal places and routes alone
-in the stock OpenROAD flow, on a 164.7 µm square sky130hd floorplan with 49% of its core in cells.
+in the stock OpenROAD flow, on a 219.2 µm square sky130hd floorplan with 48% of its core in cells.
 
 ![drawn blocks](blocks.png)
 
@@ -242,11 +248,12 @@ is an estimate from `.noise` at the trip point, since ngspice has no periodic no
 
 ## Runs
 
-- Final CI run: `.ci/run` in a fresh clone of commit e7eadf6 with an empty HOME, 2026-12-23, 1398 s, 148.1
+- Final CI run: `.ci/run` in a fresh clone of commit ecd97a7 with an empty HOME, 2026-12-24, 1744 s, 179.8
   CPU-minutes, nproc 8. `signoff run signoff/cold_tick.toml` ended SIGNOFF OPEN (model_steps and hold_mismatch
   open), and the configurations of ct_core, ct_bias, ct_ota, ct_ref and ct_outbuf each ended SIGNOFF PASS.
-- Its `build/signoff/cold_tick/spec/values.csv` and the model bench's records in the same run made the plots
-  with `python3 doc/plots.py`.
+  `make flow-power` ran afterwards on its routed result.
+- The plots come from the `build/signoff/cold_tick/spec/values.csv` and the model bench's records of the CI
+  run of commit e7eadf6, 2026-12-23, with `python3 doc/plots.py`.
 - `make mismatch` ran on 2026-12-23 on the hold deck of commit b724060 (two periods from the first rising edge),
   with every analog block extracted.
 - The currents of ct_ref come from `signoff sim signoff/ct_ref.toml reference --samples 0`, 2026-12-23.
