@@ -13,7 +13,7 @@ rreference vref_source vref 1k
 venable en_source 0 {vdd}
 renable en_source en 1k
 
-* reset released at 100 ns, 1 MHz reference clock
+* reset released at 100 ns while the 1 MHz reference clock is low
 vreset rst_source 0 pwl(0 0 100n 0 101n {vdd})
 rreset rst_source rst_n 1k
 vclock_ref ref_source 0 pulse(0 {vdd} 250n 1n 1n 499n 1u)

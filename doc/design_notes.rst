@@ -554,3 +554,32 @@ step plus half the hysteresis, 1.44% at slow, before its neighbour is kept. The 
 27 C and 1.8 V, so the first window at 1.62 V held the trim code at -1.56%, which is the hold row's case and
 not tracking's. Each ramp now trims at 27 C at its own supply, as a chip does at power-up (model bench at
 slow, ``signoff sim``, 2026-12-24).
+
+First window opened at reset release
+------------------------------------
+
+The three synchroniser flops of each ct_cal window reset to 0, and the search armed its first window one clock
+cycle after reset was released, while the synchroniser still held those values. A reference already high at
+release then read as a rising edge, so the window opened at once, partway through a reference period, and
+the first count (code 32) came out short. At fast, where code 32 runs above 32 MHz, bit 5 was dropped. The
+trim bench with the reference's first rise moved to 50 ns, so that clk_ref is high when rst_n is released at
+100 ns, ended at code 32 with done high and fail low, +7.73% at fast against the lock row's ±5% (``signoff
+sim`` of trim_reference_high at fast with the RTL of commit 59fceae, every analog block extracted,
+2026-12-24). In the logic bench on the fast curve with a 1 µs window and rst_n released 50 ns after a rising
+reference edge, the search fell back to code 45 with fail, and after a reset pulse that ended the same way it
+ended at code 32. The trim bench released reset with the reference low, and the logic bench's search cases
+used 32-period windows, where a short first window loses at most one period in 32.
+
+Each window now stays idle until all three synchroniser stages have been clocked since reset. The same fast
+case then trimmed to code 37 (-0.22%), and both logic cases ended at code 37. A one-off Icarus run of both
+logic cases with rst_n released 0 to 990 ns after a rising reference edge, in 10 ns steps, on the fast, slow
+and tt curves, gave no failure in 400 cases, against 85 failures with the old RTL. The logic bench's tie case
+still fails with the planted tie fault applied.
+
+That run also showed that the logic bench accepted only one neighbour of the nearest code. With a 1 µs window
+at fast, codes 36 and 38 can each come out as near as code 37 once counts are whole, and at some phases the
+search ended at code 36. The bench now accepts each neighbour that rounding can put ahead.
+
+The first window now opens two clock cycles later, which moves every later window against the reference. At
+slow the trim bench ended at code 9 (+2.37%) in place of code 10 (-0.31%), within one count of the 1 µs
+window (1.6%) against the 2.6% step there (``signoff sim`` of the trim bench at each corner, 2026-12-24).

@@ -271,8 +271,8 @@ Review of the plan for supervision and tracking
 -----------------------------------------------
 
 The plan for supervision and tracking was reviewed in the same way before it was built. T2 to T5 are its
-findings. Their runs are the logic bench (Icarus, ct_cal inside the behavioural view of cold_tick), the
-watchdog bench on transistors and the model bench.
+findings, and T6 a later one. Their runs are the logic bench (Icarus, ct_cal inside the behavioural view of
+cold_tick), the watchdog bench on transistors and the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +326,13 @@ watchdog bench on transistors and the model bench.
      - logic bench case reference stopping during tracking
      - Met in the logic bench. A reference that stops between tracking windows starts no window, so fail
        stays low and the code is held (datasheet, Failure behaviour).
+   * - T6
+     - clk_ref high at reset release opened the first window on the synchroniser's reset value, so code 32
+       counted short (trim +7.73% off at fast).
+     - breaks lock
+     - A window waits until its synchroniser has sampled.
+     - lock_reference_high; logic bench
+     - Met (README).
 
 Corner crossings
 ----------------

@@ -455,17 +455,21 @@ module ct_cal_window #(
 
   window_t state;
   logic reference_meta, reference_sync, reference_last;
+  logic [2:0] sampled;
   logic [7:0] periods_left;
 
+  // sampled marks the stages that hold the reference rather than their reset value
   always_ff @(posedge clk or posedge reset) begin
     if (reset) begin
       reference_meta <= 1'b0;
       reference_sync <= 1'b0;
       reference_last <= 1'b0;
+      sampled <= '0;
     end else begin
       reference_meta <= clk_ref;
       reference_sync <= reference_meta;
       reference_last <= reference_sync;
+      sampled <= {sampled[1:0], 1'b1};
     end
   end
 
@@ -486,12 +490,14 @@ module ct_cal_window #(
       count <= '0;
     end else begin
       case (state)
+        // A reference already high at reset release would read as a rising edge against the reset
+        // value and open a short window, so the window waits until every stage holds a sample.
         IDLE: begin
-          if (!follow) begin
+          if (sampled[2] && !follow) begin
             state <= WAIT_EDGE;
             waiting <= 1'b1;
             level <= reference_sync;
-          end else begin
+          end else if (sampled[2]) begin
             level <= level_in;
             if (reference_sync == level_in) begin
               state <= WAIT_EDGE;

@@ -135,19 +135,21 @@ def test_startup_dead_at_enable_fails(tmp_path):
         clock_measure.startup_figures(tmp_path)
 
 
-def test_trim_known_oscillator(tmp_path):
+@pytest.mark.parametrize("bench", ["trim.sp", "trim_reference_high.sp"])
+def test_trim_known_oscillator(tmp_path, bench):
     """ct_cal in the loop on an oscillator whose frequency against code is known: code 21 is nearest 32 MHz,
     and with one count of the 1 us window being 1.6%, it counts at least the target and code 22 less at any
     phase, so the search cannot end elsewhere."""
     oscillator = integrating_clock("clk_out", "1.8", f"59.49e6/(1+0.0405*{CODE.replace('v(vdd)', '1.8')})")
-    figures, log = run_deck(bench_with_dut("trim.sp", {"xdut": oscillator}), tmp_path)
+    figures, log = run_deck(bench_with_dut(bench, {"xdut": oscillator}), tmp_path)
     assert "trim code 21," in log, log
     expected = (59.49 / (1 + 0.0405 * 21) / 32 - 1) * 100
     assert figures["error_pct"] == [pytest.approx(expected, abs=0.05)]
 
 
-def test_trim_dead_oscillator_gives_no_figure(tmp_path):
-    figures, _ = run_deck(bench_with_dut("trim.sp", {"xdut": "rdead clk_out 0 1k"}), tmp_path)
+@pytest.mark.parametrize("bench", ["trim.sp", "trim_reference_high.sp"])
+def test_trim_dead_oscillator_gives_no_figure(tmp_path, bench):
+    figures, _ = run_deck(bench_with_dut(bench, {"xdut": "rdead clk_out 0 1k"}), tmp_path)
     assert "error_pct" not in figures
 
 

@@ -9,6 +9,7 @@ module ct_cal_tb;
   localparam longint REFERENCE_32KHZ = 64'd30_517_578_125;
   localparam longint REFERENCE_TIE = 64'd999_363_000;
   localparam longint REFERENCE_4MHZ = 64'd250_000_000;
+  localparam longint RELEASE_DELAY = 64'd50_000_000;
 
   // the oscillator starts this long after a reference edge; with the tie curve's 244 ps grid
   // no oscillator edge can then meet a reference edge, so its counts are exact
@@ -180,10 +181,10 @@ module ct_cal_tb;
   endfunction
 
   // nearest code in frequency (counts scale with it), a tie going to the searched code, which is
-  // the one still at or above the target. The other neighbour is also accepted where the two
-  // distances can come out in either order once each count is rounded to a whole half period.
+  // the one still at or above the target. Each neighbour is also accepted where the two distances
+  // can come out in either order once each count is rounded to a whole half period.
   task automatic expected_codes(input longint reference, input int periods, input int target_count,
-                                output int nearest, output int alternative);
+                                output int nearest, output logic [63:0] accepted);
     real count, distance, best;
     int neighbour;
 
@@ -198,7 +199,8 @@ module ct_cal_tb;
       end
     end
 
-    alternative = -1;
+    accepted = '0;
+    accepted[nearest] = 1'b1;
     for (int side = -1; side <= 1; side += 2) begin
       neighbour = nearest + side;
       if (neighbour < 0 || neighbour > 63) continue;
@@ -207,7 +209,7 @@ module ct_cal_tb;
           || (distance_low(neighbour, reference, periods, target_count)
                 == distance_high(nearest, reference, periods, target_count)
               && !(exact_count(neighbour, reference, periods) && exact_count(nearest, reference, periods))))
-        alternative = neighbour;
+        accepted[neighbour] = 1'b1;
     end
   endtask
 
@@ -257,12 +259,15 @@ module ct_cal_tb;
     repeat (count) @(posedge clk_ref);
   endtask
 
+  // rst_n rises release_delay after a rising reference edge, at the start and after a reset pulse
   task automatic run_case(input string name, input string curve, input longint reference,
-                          input int target_count, input int periods, input disturbance_t disturbance);
-    int nearest, alternative;
+                          input int target_count, input int periods, input disturbance_t disturbance,
+                          input longint release_delay = 0);
+    int nearest;
+    logic [63:0] accepted;
     longint deadline;
     bit pass, same;
-    string note, expected;
+    string note;
     logic [5:0] held;
 
     en = 1'b0;
@@ -288,11 +293,12 @@ module ct_cal_tb;
     wait_reference(3);
     en = 1'b1;
     wait_reference(2);
+    #(release_delay);
     rst_n = 1'b1;
     code_changes = 0;
     deadline = $time + 64'd16 * (periods + 4) * reference;
 
-    expected_codes(reference, periods, target_count, nearest, alternative);
+    expected_codes(reference, periods, target_count, nearest, accepted);
     pass = 1'b1;
     if (!same) begin
       pass = 1'b0;
@@ -315,6 +321,7 @@ module ct_cal_tb;
       end else begin
         rst_n = 1'b0;
         wait_reference(3);
+        #(release_delay);
         if (code !== 6'd32 || done !== 1'b0) begin
           pass = 1'b0;
           note = {note, ", not cleared in reset"};
@@ -353,14 +360,10 @@ module ct_cal_tb;
       pass = 1'b0;
       note = {note, ", fail high"};
     end
-    if (!(code === nearest[5:0] || (alternative >= 0 && code === alternative[5:0]))) pass = 1'b0;
-
-    if (alternative < 0) expected = $sformatf("%0d", nearest);
-    else if (alternative < nearest) expected = $sformatf("%0d or %0d", alternative, nearest);
-    else expected = $sformatf("%0d or %0d", nearest, alternative);
+    if (!is_expected(accepted)) pass = 1'b0;
 
     if (!pass) failures++;
-    $display("%s: %s, code %0d, expected %s%s", name, pass ? "pass" : "fail", code, expected, note);
+    $display("%s: %s, code %0d, expected %s%s", name, pass ? "pass" : "fail", code, expected_text(accepted), note);
   endtask
 
   // supervision cases
@@ -378,14 +381,21 @@ module ct_cal_tb;
     return $sformatf("after %s to %s", microseconds(earliest), microseconds(latest));
   endfunction
 
-  function automatic string expected_text(input int nearest, input int alternative);
-    if (alternative < 0) return $sformatf("%0d", nearest);
-    if (alternative < nearest) return $sformatf("%0d or %0d", alternative, nearest);
-    return $sformatf("%0d or %0d", nearest, alternative);
+  function automatic string expected_text(input logic [63:0] accepted);
+    string text;
+    int left;
+    text = "";
+    left = $countones(accepted);
+    for (int c = 0; c < 64; c++) begin
+      if (!accepted[c]) continue;
+      left--;
+      text = {text, $sformatf("%0d", c), left > 1 ? ", " : left == 1 ? " or " : ""};
+    end
+    return text;
   endfunction
 
-  function automatic bit is_expected(input int nearest, input int alternative);
-    return code === nearest[5:0] || (alternative >= 0 && code === alternative[5:0]);
+  function automatic bit is_expected(input logic [63:0] accepted);
+    return !$isunknown(code) && accepted[code] === 1'b1;
   endfunction
 
   task automatic report(input string name, input bit pass, input string found, input string expected);
@@ -553,13 +563,14 @@ module ct_cal_tb;
   task automatic trim_case(input string name, input string curve, input longint reference, input int target_count,
                            input int periods);
     bit ready, pass;
-    int nearest, alternative;
+    int nearest;
+    logic [63:0] accepted;
 
     start_trim(curve, reference, target_count, periods, TRIM_FALLBACK, 1'b0, 1'b0, ready);
     wait_done(search_time(reference, periods));
-    expected_codes(reference, periods, target_count, nearest, alternative);
-    pass = ready && is_expected(nearest, alternative) && done === 1'b1 && fail === 1'b0;
-    report(name, pass, outputs(), $sformatf("code %s, done 1, fail 0", expected_text(nearest, alternative)));
+    expected_codes(reference, periods, target_count, nearest, accepted);
+    pass = ready && is_expected(accepted) && done === 1'b1 && fail === 1'b0;
+    report(name, pass, outputs(), $sformatf("code %s, done 1, fail 0", expected_text(accepted)));
   endtask
 
   // plausibility at the ends of the range, with the target matched by the end code itself
@@ -595,16 +606,17 @@ module ct_cal_tb;
   task automatic trim_for_tracking(input string curve, input longint reference, input int target_count,
                                    input int periods, input int fallback_code, output int trimmed, output string note);
     bit ready;
-    int nearest, alternative;
+    int nearest;
+    logic [63:0] accepted;
 
     start_trim(curve, reference, target_count, periods, fallback_code, 1'b1, 1'b0, ready);
     wait_done(search_time(reference, periods));
-    expected_codes(reference, periods, target_count, nearest, alternative);
+    expected_codes(reference, periods, target_count, nearest, accepted);
     trimmed = code;
     note = "";
     if (!ready) note = ", curve unreadable or the view's table differs";
-    else if (done !== 1'b1 || fail !== 1'b0 || !is_expected(nearest, alternative))
-      note = $sformatf(", trim gave %s against %s", outputs(), expected_text(nearest, alternative));
+    else if (done !== 1'b1 || fail !== 1'b0 || !is_expected(accepted))
+      note = $sformatf(", trim gave %s against %s", outputs(), expected_text(accepted));
     if (note != "") trimmed = -1;
     requests = 0;
     request_code.delete();
@@ -673,12 +685,13 @@ module ct_cal_tb;
   endtask
 
   task automatic reset_during_tracking(input string name, input int fallback_code);
-    int trimmed, nearest, alternative;
+    int trimmed, nearest;
+    logic [63:0] accepted;
     string note;
     bit seen, pass;
 
     trim_for_tracking("curve_tt.txt", REFERENCE_1MHZ, TRACK_TARGET, TRACK_PERIODS, fallback_code, trimmed, note);
-    expected_codes(REFERENCE_1MHZ, TRACK_PERIODS, TRACK_TARGET, nearest, alternative);
+    expected_codes(REFERENCE_1MHZ, TRACK_PERIODS, TRACK_TARGET, nearest, accepted);
     pass = trimmed >= 0;
 
     wait_request(2 * interval_time(REFERENCE_1MHZ, TRACK_PERIODS), seen);
@@ -695,7 +708,7 @@ module ct_cal_tb;
     end
     rst_n = 1'b1;
     wait_done(search_time(REFERENCE_1MHZ, TRACK_PERIODS));
-    if (!(is_expected(nearest, alternative) && done === 1'b1 && fail === 1'b0)) begin
+    if (!(is_expected(accepted) && done === 1'b1 && fail === 1'b0)) begin
       pass = 1'b0;
       note = {note, $sformatf(", trim after reset gave %s", outputs())};
     end
@@ -711,7 +724,7 @@ module ct_cal_tb;
     end
     report(name, pass, {outputs(), note},
            $sformatf("code 32, done 0, fail 0 in reset, then code %s, done 1, fail 0 and tracking",
-                     expected_text(nearest, alternative)));
+                     expected_text(accepted)));
   endtask
 
   task automatic enable_during_tracking(input string name, input int fallback_code);
@@ -757,7 +770,8 @@ module ct_cal_tb;
   // every window tries the neighbour and goes back
   task automatic tracking_constant(input string name, input string curve, input int periods, input int windows,
                                    input int fallback_code);
-    int trimmed, nearest, alternative, target_count, trials, held, lowest, highest;
+    int trimmed, nearest, target_count, trials, held, lowest, highest;
+    logic [63:0] accepted;
     real above, below;
     string note;
     bit seen, pass;
@@ -767,7 +781,7 @@ module ct_cal_tb;
       return;
     end
     // from the code nearest 32 MHz
-    expected_codes(REFERENCE_1MHZ, periods, 2 * 32 * periods, nearest, alternative);
+    expected_codes(REFERENCE_1MHZ, periods, 2 * 32 * periods, nearest, accepted);
     target_count = int'(half_periods(nearest, REFERENCE_1MHZ, periods));
     repeat (3) target_count = int'(half_periods(nearest, REFERENCE_1MHZ, periods)) - trigger_of(target_count) - 2;
     above = 2.0 * periods * REFERENCE_1MHZ / period[nearest] - target_count;
@@ -807,13 +821,14 @@ module ct_cal_tb;
   localparam int SETTLE_WINDOWS = 4;
 
   task automatic tracking_drift(input string name, input int target_count, input int periods, input int fallback_code);
-    int trimmed, nearest, alternative, steps, lowest, worst, worst_index, offset, bottom;
+    int trimmed, nearest, steps, lowest, worst, worst_index, offset, bottom;
+    logic [63:0] accepted;
     real scale;
     string note, where;
     bit pass;
 
     trim_for_tracking("curve_tt.txt", REFERENCE_1MHZ, target_count, periods, fallback_code, trimmed, note);
-    expected_codes(REFERENCE_1MHZ, periods, target_count, nearest, alternative);
+    expected_codes(REFERENCE_1MHZ, periods, target_count, nearest, accepted);
     pass = trimmed >= 0;
 
     // the scale moves once a measurement window
@@ -840,14 +855,14 @@ module ct_cal_tb;
     end
     bottom = nearest_scaled(REFERENCE_1MHZ, periods, target_count, 1.0 - DRIFT);
     if (worst > 1 || lowest > bottom + 1 || request_code.size() < 2 * DRIFT_WINDOWS || fail_rises != 0) pass = 1'b0;
-    if (!(is_expected(nearest, alternative) && done === 1'b1 && fail === 1'b0)) pass = 1'b0;
+    if (!(is_expected(accepted) && done === 1'b1 && fail === 1'b0)) pass = 1'b0;
     where = "";
     if (worst_index >= 0) where = $sformatf(" (window %0d)", worst_index);
     report(name, pass,
            $sformatf("trim %0d, %0d windows, lowest code %0d, worst %0d from the nearest%s, end %s, %0d fail rises%s",
                      trimmed, request_code.size(), lowest, worst, where, outputs(), fail_rises, note),
            $sformatf("every window within 1 of the nearest, lowest code %0d or %0d, end code %s, fail 0",
-                     bottom, bottom + 1, expected_text(nearest, alternative)));
+                     bottom, bottom + 1, expected_text(accepted)));
   endtask
 
   initial begin
@@ -867,6 +882,11 @@ module ct_cal_tb;
     run_case("enable_during_search", "curve_tt.txt", REFERENCE_1MHZ, 2048, 32, ENABLE_DURING_SEARCH);
     run_case("enable_after_done", "curve_tt.txt", REFERENCE_1MHZ, 2048, 32, ENABLE_AFTER_DONE);
     run_case("reset_during_search", "curve_tt.txt", REFERENCE_1MHZ, 2048, 32, RESET_DURING_SEARCH);
+
+    // 1 us window on the fast curve, where code 32 runs above 32 MHz, with the reference high for
+    // 50 ns when rst_n rises, as in the transistor bench of that case
+    run_case("fast_reference_high_at_release", "curve_fast.txt", REFERENCE_1MHZ, 64, 1, UNDISTURBED, RELEASE_DELAY);
+    run_case("fast_reset_during_search", "curve_fast.txt", REFERENCE_1MHZ, 64, 1, RESET_DURING_SEARCH, RELEASE_DELAY);
 
     // 28 MHz in a 50 us window
     run_case("other_target_window", "curve_slow.txt", REFERENCE_1MHZ, 2800, 50, UNDISTURBED);

@@ -142,7 +142,7 @@ enough for the benches, and the 1 ms window in a chip resolves 0.0016%.
 | step | what happens | time at 32.768 kHz, window 32 | time at 1 MHz, window 1 |
 |---|---|---|---|
 | reset | code 32 at once, done and fail low | | |
-| release | two clock edges, then the first window is armed | | |
+| release | two clock edges, then the first window is armed, and it looks for an edge once its synchroniser holds three samples of the reference, whatever level the reference has at release | | |
 | search | six windows, a seventh at code 0 when no bit is kept | about 6 ms | 8.96 to 8.98 µs |
 | check | the final code is kept, or the fallback is driven with fail | two clock periods | two clock periods |
 | done | code valid, the logic's clock gated off | | |
