@@ -249,7 +249,8 @@ the drawn reference, are below. The results come from the final CI run recorded 
        fallback code with done and fail (T2 below).
      - watchdog_time (project row); logic_supervision (project row)
      - Met. A reference stuck from reset gives the fallback code, done and fail, and a reference twice too
-       fast or too slow gives the same through the plausibility check (logic bench).
+       fast or too slow gives the same through the plausibility check on the tt curve (logic bench), but not
+       at every corner (datasheet, Failure behaviour).
    * - L6
      - ``make test`` imports numpy, scipy, matplotlib and pytest, which only .ci/run installed.
      - a fresh machine fails ``make test``
@@ -271,8 +272,8 @@ Review of the plan for supervision and tracking
 -----------------------------------------------
 
 The plan for supervision and tracking was reviewed in the same way before it was built. T2 to T5 are its
-findings, and T6 a later one. Their runs are the logic bench (Icarus, ct_cal inside the behavioural view of
-cold_tick), the watchdog bench on transistors and the model bench.
+findings, and T6 and T7 later ones. Their runs are the logic bench (Icarus, ct_cal inside the behavioural
+view of cold_tick), the watchdog bench on transistors and the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +334,13 @@ cold_tick), the watchdog bench on transistors and the model bench.
      - A window waits until its synchroniser has sampled.
      - lock_reference_high; logic bench
      - Met (README).
+   * - T7
+     - Five datasheet statements claimed more than the circuit does (supervision beyond tt, code changes near
+       an edge, hold at fs, a slowly ramping vref, re-enable at slow).
+     - misleads users
+     - Each states its condition, and failing cases read as failing.
+     - datasheet
+     - Documents only.
 
 Corner crossings
 ----------------

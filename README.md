@@ -41,7 +41,7 @@ the plots.
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | function_typical, lock: error after trim, 1 us window, logic in the loop | within ±5% | -0.49% | -0.31% | -0.22% |
-| hold: error against 32 MHz after a trim at 27 C and 1.8 V, nine points of temperature and supply | within ±4% | -2.13% to +0.13% | -2.59% to +0.80% | -1.77% to +1.08% |
+| hold: error against 32 MHz after a trim at 27 C and 1.8 V, nine points of temperature and supply (at the skewed fs corner, which CI does not run, it fails at 1.62 V and 125 C) | within ±4% | -2.13% to +0.13% | -2.59% to +0.80% | -1.77% to +1.08% |
 | drift from the trimmed frequency, same points (stretch, not met) | within ±1.5% | -1.79% to +0.48% | -2.17% to +1.23% | -2.38% to +0.46% |
 | range_code0 | at least 42 MHz | 54.92 MHz | 43.20 MHz | 70.77 MHz |
 | range_code63 | at most 24 MHz | 17.84 MHz | 13.52 MHz | 23.22 MHz |
@@ -60,7 +60,7 @@ the plots.
 | startup_no_vref: crossings of clk_out with vref at 0 V | 0 | 0 | 0 | 0 |
 | supply_ripple: each period against the settled one, 20 mV at 3 and 20 MHz, ±50 mV steps | within ±4% | -2.27% to +2.31% | -2.51% to +2.43% | -1.14% to +1.20% |
 | hold_mismatch: mean ± 3 sigma of ten seeds at 1.62 V (not met) | within ±4% | | -5.15% to +0.49% | -4.13% to -0.37% |
-| codestep_short, codestep_long: shortest and longest period across a code change, against the two codes' own | at least -0.5%, at most +0.5% | -0.008%, +0.015% | -0.022%, +0.009% | -0.002%, +0.022% |
+| codestep_short, codestep_long: shortest and longest period across a code change at 0.125, 0.375, 0.625 and 0.875 of a period after a rising edge of clk_out, against the two codes' own (a change close before an edge can cut one period far short, seen failing at slow) | at least -0.5%, at most +0.5% | -0.008%, +0.015% | -0.022%, +0.009% | -0.002%, +0.022% |
 | tracking: worst window's error over a -40 C to 125 C ramp at each supply, trial windows included (model) | within ±1.5% | -1.28% to +1.28% | -1.43% to +1.43% | +0.90% to +1.28% |
 | watchdog_time: reset to fail with clk_ref stuck low, 1 us window | at most 5 us | 2.51 us | 3.32 us | 1.95 us |
 | logic_supervision: failed supervision and tracking cases of 17 (Icarus) | 0 | 0 | | |

@@ -2,8 +2,9 @@
 
 cold-tick is a 32 MHz relaxation clock for the boot and fallback clock domain of a chip in SKY130 (sky130A).
 It trims itself once after reset against a slow reference clock and then holds its code, so that its
-frequency stays within ±4% of 32 MHz from 1.62 V to 1.98 V and from -40 C to 125 C. It needs a 0.45 V
-reference, an enable, a reset and the reference clock, and it gives a full-swing clock and a trim-done flag.
+frequency stays within ±4% of 32 MHz from 1.62 V to 1.98 V and from -40 C to 125 C at the tt, ss and ff
+corners. At the skewed fs corner the hold fails at 1.62 V and 125 C. It needs a 0.45 V reference, an enable, a
+reset and the reference clock, and it gives a full-swing clock and a trim-done flag.
 
 A current set by the 0.45 V reference across a res_high_po and res_generic_po string, with a PTAT share from a
 weak-inversion beta multiplier, charges two timing nodes in turn. Each node has its own comparator with the
@@ -26,8 +27,11 @@ approximation.
 ```
 
 
-ct_ref holds the latch until the reference is ready, so the first period after enable, a supply ramp or a late
-vref is never faster than the settled clock, and with vref absent clk_out stays still.
+ct_ref holds the latch until the reference is ready, and with vref absent clk_out stays still. When vref has
+settled before en rises, or steps up late, the periods after enable, a supply ramp or the late vref are within
+the startup_overspeed row of the settled clock. A vref that is still ramping slowly after en rises runs the
+clock fast until it settles (seen failing), so vref must be at its final value before en rises and before
+rst_n is released.
 
 ## Ports
 
@@ -38,7 +42,7 @@ The analog macro `cold_tick`:
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | vref | input | 0.45 V reference, from a source of up to 1 kohm; 2 pF of MIM decoupling is inside |
 | en | input | enable, active high; low stops the clock and resets both timing nodes, and after it rises the clock starts once the reference is ready |
-| code0 .. code5 | input | bank code, 0 is the highest frequency; it may change at any time, and each bank takes it while its own node is in reset |
+| code0 .. code5 | input | bank code, 0 is the highest frequency, which each bank takes while its own node is in reset; it may change just after a rising edge of clk_out, as ct_cal changes it, and a change close before an edge of clk_out can cut one period far short (seen failing at slow) |
 | clk_out | output | the clock, full swing, rated into 100 fF |
 
 The calibration logic `ct_cal`, clocked by clk_out:
@@ -73,7 +77,7 @@ done and fail.
 |---|---|---|---|---|
 | supply vdd | 1.62 | 1.8 | 1.98 | V |
 | temperature | -40 | 27 | 125 | C |
-| vref | | 0.45 | | V |
+| vref, at its final value before en rises and before rst_n is released | | 0.45 | | V |
 | clk_ref (in a chip) | | 32.768 | | kHz |
 | load on clk_out | | 100 | | fF |
 
@@ -87,7 +91,7 @@ where each comes from.
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | trim code, 1 µs window | f_ref 1 MHz, logic in the loop | 10 (slow) | 22 | 37 (fast) | | extracted, trim bench of the final CI run |
-| start-up time, enable step | to every period within 4% of the settled one | 0.99 (fast) | 1.00 | 1.35 (slow) | µs | extracted, startup bench of the final CI run |
+| start-up time, enable step | first enable, to every period within 4% of the settled one; a re-enable shortly after en falls settles later at slow | 0.99 (fast) | 1.00 | 1.35 (slow) | µs | extracted, startup bench of the final CI run |
 | start-up time, supply ramp with en high | same | 1.01 (tt) | 1.01 | 1.26 (slow) | µs | same |
 | start-up time, vref 300 ns after vdd and en | same, from vref | 0.43 (fast) | 0.53 | 0.66 (slow) | µs | same |
 | hold error with ten mismatch seeds | tt, 1.8 V, -40 C and 125 C | -2.02 (-40 C) | | +0.93 (125 C) | % | extracted, `make mismatch`, 2026-12-23 |
@@ -153,8 +157,10 @@ code is valid from the clock edge on which done rises. A zero-delay simulation o
 With track high, a code more than about 1.27% of the target from the target tries its neighbour, and keeps it
 only when the neighbour is nearer by about 0.24% of the target, so the code moves by at most one step a
 tracking window and never dithers between two codes. The code may change while the clock runs, since each
-bank takes a new code while its own node is in reset, and no period across a change lies outside the two
-codes' periods by more than 0.5% (codestep rows).
+bank takes a new code while its own node is in reset. ct_cal changes it just after a rising edge of clk_out.
+Changed at 0.125, 0.375, 0.625 or 0.875 of a period after a rising edge, no period across the change lies
+outside the two codes' periods by more than 0.5% (codestep rows). A change close before an edge of clk_out can
+cut one period far short (seen failing at slow).
 
 ### Failure behaviour
 
@@ -165,8 +171,8 @@ where the source names a transistor bench.
 |---|---|---|---|---|
 | reference stuck from reset | fallback | 1 | 1 | logic bench; watchdog bench, fail 1.95 to 3.32 µs after reset (final CI run) |
 | reference stopping mid-search | fallback | 1 | 1 | logic bench |
-| reference twice too fast | fallback (the search ends at code 0) | 1 | 1 | logic bench |
-| reference twice too slow | fallback (the search ends at code 63) | 1 | 1 | logic bench |
+| reference twice too fast | fallback at tt (the search ends at code 0); at fast, where code 0 runs above 64 MHz, the search can meet the wrong target (seen failing) | 1 | 1 at tt, 0 where the wrong target is met | logic bench, tt curve |
+| reference twice too slow | fallback at tt (the search ends at code 63); at slow, where code 63 runs below 16 MHz, the search can meet the wrong target (seen failing) | 1 | 1 at tt, 0 where the wrong target is met | logic bench, tt curve |
 | final count more than 4% from the target | fallback | 1 | 1 | logic bench |
 | target below 32 or window 0 | fallback, at once | 1 | 1 | logic bench |
 | target 262143 | fallback (the counters cannot reach it) | 1 | 1 | logic bench |
