@@ -449,6 +449,14 @@ and most of the gap is that. Twelve kit latches in place of the transmission gat
 the same search at 27 C and 1.8 V in each of its nine nominal points at a corner, which is the largest
 share left to cut.
 
+The trim bench with clk_ref high at reset release (First window opened at reset release) adds a second
+whole search at every corner, 36 CPU-minutes in the fresh-clone run of commit 669c3f8 (2026-12-24), which
+took 236.6 CPU-minutes in all. Every bench that both runs share took 7% to 21% longer than in the run of
+commit ecd97a7, and the trim runs took 732 to 865 s in CI against 684 to 751 s with
+five runs at once on the same machine, which puts the cost on a lightly loaded machine near 210
+CPU-minutes (an estimate). On 2 cores that is about 105 minutes of simulation against the 120 allowed, and
+at the speed of the CI run about 118 minutes.
+
 Supply ripple on the mirror's gate
 ----------------------------------
 

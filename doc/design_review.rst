@@ -296,7 +296,7 @@ view of cold_tick), the watchdog bench on transistors and the model bench.
        refused at once with the fallback code.
      - watchdog_time (project row); logic bench cases reference stuck, stopping mid-search, target and
        window at 0 and at their maximum
-     - Met. fail rises 2.51 µs, 3.32 µs and 1.95 µs after reset at tt, slow and fast (watchdog bench of the
+     - Met. fail rises 2.50 µs, 3.32 µs and 1.95 µs after reset at tt, slow and fast (watchdog bench of the
        final CI run), and no case of the logic bench trips falsely.
    * - T3
      - With the logic clock gated between tracking windows, clk_ref is seen only through synchronisers on

@@ -31,7 +31,7 @@ above the mirror's drain, so ct_ota cannot drive it to the rail.
 
 ## Results
 
-All figures below come from the final CI run, `.ci/run` in a fresh clone of commit ecd97a7 with an empty
+All figures below come from the final CI run, `.ci/run` in a fresh clone of commit 669c3f8 with an empty
 HOME on 2026-12-24 (see Run time), with every analog block extracted in the same run. The corners are tt
 (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 125 C).
 Rows of the locked limits come first, then the project's own rows of signoff/cold_tick.toml, then each drawn
@@ -40,7 +40,7 @@ the plots.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_typical, lock: error after trim, 1 us window, logic in the loop | within ±5% | -0.49% | -0.31% | -0.22% |
+| function_typical, lock: error after trim, 1 us window, logic in the loop | within ±5% | -0.49% | +2.37% | -0.22% |
 | hold: error against 32 MHz after a trim at 27 C and 1.8 V, nine points of temperature and supply (at the skewed fs corner, which CI does not run, it fails at 1.62 V and 125 C) | within ±4% | -2.13% to +0.13% | -2.59% to +0.80% | -1.77% to +1.08% |
 | drift from the trimmed frequency, same points (stretch, not met) | within ±1.5% | -1.79% to +0.48% | -2.17% to +1.23% | -2.38% to +0.46% |
 | range_code0 | at least 42 MHz | 54.92 MHz | 43.20 MHz | 70.77 MHz |
@@ -55,14 +55,15 @@ the plots.
 | agreement: worst of codes 0, 21, 42, 63, model against the extracted circuit | within ±2% | -0.34% | -0.30% | -0.74% |
 | jitter: rms period jitter, estimate from .noise (stretch, not met) | at most 20 ps | 30.0 ps | 23.3 ps | 56.3 ps |
 | logic_bench, logic_reset: failed search cases of 15, unknown outputs after reset (Icarus) | 0 | 0, 0 | | |
-| flow_setup, flow_hold, flow_route: ct_cal at 85 MHz, ss and ff corners, 5% derate (OpenROAD) | at least 0 ns, 0 ns, no violation | 0.537 ns, 0.151 ns, 0 | | |
+| flow_setup, flow_hold, flow_route: ct_cal at 85 MHz, ss and ff corners, 5% derate (OpenROAD) | at least 0 ns, 0 ns, no violation | 0.810 ns, 0.156 ns, 0 | | |
 | startup_overspeed: largest period's frequency over the settled one, every start-up case | at most 10% | +0.34% | +0.65% | +0.03% |
 | startup_no_vref: crossings of clk_out with vref at 0 V | 0 | 0 | 0 | 0 |
 | supply_ripple: each period against the settled one, 20 mV at 3 and 20 MHz, ±50 mV steps | within ±4% | -2.27% to +2.31% | -2.51% to +2.43% | -1.14% to +1.20% |
 | hold_mismatch: mean ± 3 sigma of ten seeds at 1.62 V (not met) | within ±4% | | -5.15% to +0.49% | -4.13% to -0.37% |
 | codestep_short, codestep_long: shortest and longest period across a code change at 0.125, 0.375, 0.625 and 0.875 of a period after a rising edge of clk_out, against the two codes' own (a change close before an edge can cut one period far short, seen failing at slow) | at least -0.5%, at most +0.5% | -0.008%, +0.015% | -0.022%, +0.009% | -0.002%, +0.022% |
 | tracking: worst window's error over a -40 C to 125 C ramp at each supply, trial windows included (model) | within ±1.5% | -1.28% to +1.28% | -1.43% to +1.43% | +0.90% to +1.28% |
-| watchdog_time: reset to fail with clk_ref stuck low, 1 us window | at most 5 us | 2.51 us | 3.32 us | 1.95 us |
+| watchdog_time: reset to fail with clk_ref stuck low, 1 us window | at most 5 us | 2.50 us | 3.32 us | 1.95 us |
+| lock_reference_high: error after trim as in the lock row, with clk_ref high when rst_n is released | within ±5% | -0.49% | -0.30% | -0.22% |
 | logic_supervision: failed supervision and tracking cases of 17 (Icarus) | 0 | 0 | | |
 | core_code0 (ct_core.toml): the core alone at code 0, fed with ct_ref's currents | at least 42 MHz | 55.90 MHz | 43.56 MHz | 71.77 MHz |
 | bias_start (ct_bias.toml): iptat at half its settled value after enable or a supply ramp | at most 1 us | 0.28 us | 0.39 us | 0.25 us |
@@ -140,8 +141,8 @@ Icarus by the `logic` bench (benches/logic.sh):
 flow/run.sh runs the kit's stock OpenROAD flow (ORFS, sky130hd) on ct_cal at 85 MHz, the oscillator's fastest
 clock, with the ss 100 C 1.60 V and ff -40 C 1.95 V corners and a 5% derate, in build/flow, and prints the
 routed result's setup and hold slack and violation count as the `flow` bench. In the final CI run the die is
-219.2 um square, 3077 cells before fill (607 of them taps, 242 flops and the clock gate's latch), 48% of the
-core area in cells. `make flow-power` then gave 0.832 mW during the search and 0.080 mW between tracking
+221.5 um square, 3168 cells before fill (615 of them taps, 248 flops and the clock gate's latch), 48% of the
+core area in cells. `make flow-power` then gave 0.846 mW during the search and 0.080 mW between tracking
 windows at 32 MHz and tt (datasheet, Power by mode).
 
 ## Ports
@@ -220,16 +221,15 @@ The four planted faults, each a patch applied to a copy, were caught in the fina
 
 ## Run time
 
-The final `.ci/run` in a fresh clone of commit ecd97a7 with an empty HOME on 2026-12-24 took 1744 s and 179.8
-CPU-minutes (user and system) with nproc 8, as .ci/run printed them. That is over the 150 CPU-minutes that
-CI is kept under, and it is not met. On a machine with 2 cores it comes to about 90 minutes of simulation,
-inside the 120 minutes allowed, but without margin. Timed from the run folders, the hold bench's 27 points
-and the 20 seeds of hold_mismatch took 47 minutes in all (35 to 86 s each), the trim bench 34 minutes (664 to
-697 s a corner, ending 0.7 us after done), the range bench's 13 runs 17 minutes, the start-up and ripple
-benches 15 and 14 minutes, the watchdog bench 11 minutes, the flow 10 minutes on two threads, the model bench
-8 minutes and the codestep bench 6 minutes. This work added the watchdog and codestep benches (17 minutes) and
-the bank's transmission gates, which cost about 7% of every whole-circuit run, while the trim bench fell from
-49 to 34 minutes with the shorter search. The run before it, of commit 4b2ff73 the same day, took 204.9
-CPU-minutes, while the power bench there took 72 s against 38 s alone and 41 to 47 s with eight copies at
-once later, so the machine's own speed moves the figure by a fifth or more (design notes, CI time with every
-block extracted).
+The final `.ci/run` in a fresh clone of commit 669c3f8 with an empty HOME on 2026-12-24 took 2484 s and 236.6
+CPU-minutes (user and system) with nproc 8, as .ci/run printed them. That is over the 150 CPU-minutes that CI
+is kept under, and it is not met. On a machine with 2 cores it comes to an estimated 105 to 118 minutes of
+simulation (design notes, CI time with every block extracted), against the 120 minutes allowed, with almost no
+margin. Timed from the run folders, the hold bench's 27 points and the 20 seeds of hold_mismatch took 52
+minutes in all (41 to 103 s each), the trim bench 41 minutes (732 to 865 s a corner), the trim bench with
+clk_ref high at release 36 minutes (663 to 775 s), the range bench's 13 runs 19 minutes, the start-up and
+ripple benches 17 and 15 minutes, the watchdog bench 12 minutes, the flow 11 minutes on two threads and the
+codestep bench 7 minutes. The trim bench with clk_ref high at release is new in this run. Every bench that
+both runs share took 7% to 21% longer than in the run of commit ecd97a7 (179.8 CPU-minutes), with every figure
+but the trim at slow the same, so the machine's own speed moves the total by a fifth or more (design notes, CI
+time with every block extracted).

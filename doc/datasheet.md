@@ -69,7 +69,7 @@ done and fail.
 | use | f_ref | window | target | window time | search time |
 |---|---|---|---|---|---|
 | in a chip | 32.768 kHz | 32 | 62500 | 0.977 ms | about 6 ms |
-| transistor benches | 1 MHz | 1 | 64 | 1 µs | 8.96 to 8.98 µs after reset (trim bench, final CI run) |
+| transistor benches | 1 MHz | 1 | 64 | 1 µs | 8.96 to 9.46 µs after reset (trim benches, final CI run) |
 
 ## Operating conditions
 
@@ -90,7 +90,7 @@ where each comes from.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| trim code, 1 µs window | f_ref 1 MHz, logic in the loop | 10 (slow) | 22 | 37 (fast) | | extracted, trim bench of the final CI run |
+| trim code, 1 µs window | f_ref 1 MHz, logic in the loop, clk_ref low at reset release (10 at slow with it high) | 9 (slow) | 22 | 37 (fast) | | extracted, trim benches of the final CI run |
 | start-up time, enable step | first enable, to every period within 4% of the settled one; a re-enable shortly after en falls settles later at slow | 0.99 (fast) | 1.00 | 1.35 (slow) | µs | extracted, startup bench of the final CI run |
 | start-up time, supply ramp with en high | same | 1.01 (tt) | 1.01 | 1.26 (slow) | µs | same |
 | start-up time, vref 300 ns after vdd and en | same, from vref | 0.43 (fast) | 0.53 | 0.66 (slow) | µs | same |
@@ -101,7 +101,7 @@ where each comes from.
 | comparator tail current | | 35.92 (slow) | 42.49 | 50.90 (fast) | µA | same |
 | PTAT current of ct_bias | | 7.30 (slow) | 9.92 | 14.05 (fast) | µA | ct_bias extracted, bias bench of the final CI run |
 | string's share of the charging current's noise, 10 kHz to 100 MHz | tt | | 0.84 (res_high_po), 0.15 (res_generic_po) | | % | ct_ref schematic, `make review` (dr_string_noise) |
-| ct_cal placed and routed | sky130hd, 85 MHz | | 219.2 µm square, 3077 cells before fill, 242 flops | | | flow bench of the final CI run |
+| ct_cal placed and routed | sky130hd, 85 MHz | | 221.5 µm square, 3168 cells before fill, 248 flops | | | flow bench of the final CI run |
 | fallback code 22 | clk_ref stuck low | 24.37 (slow) | 31.86 | 40.91 (fast) | MHz | extracted, watchdog bench of the final CI run |
 
 ## Calibration
@@ -119,8 +119,8 @@ If en falls before done, the oscillator stops and the search restarts from bit 5
 the code is held until the next reset, or moved by tracking. A count that saturates (17 bits a counter)
 still reads as too fast.
 
-The trim lands on the code nearest 32 MHz, so its error after trim is at most half the step at that code
-plus one count of the window. The hold figures in the README include that error, since the hold bench trims at 27 C
+The trim lands on the code nearest 32 MHz as counted in whole half periods, so its error after trim is at
+most half the step at that code plus one count of the window. The hold figures in the README include that error, since the hold bench trims at 27 C
 and 1.8 V and then measures at each temperature and supply.
 
 The trim follows the reference: with clk_ref off by -2% or +2%, the model's search in a 1 ms window lands
@@ -147,7 +147,7 @@ enough for the benches, and the 1 ms window in a chip resolves 0.0016%.
 |---|---|---|---|
 | reset | code 32 at once, done and fail low | | |
 | release | two clock edges, then the first window is armed, and it looks for an edge once its synchroniser holds three samples of the reference, whatever level the reference has at release | | |
-| search | six windows, a seventh at code 0 when no bit is kept | about 6 ms | 8.96 to 8.98 µs |
+| search | six windows, a seventh at code 0 when no bit is kept | about 6 ms | 8.96 to 9.46 µs |
 | check | the final code is kept, or the fallback is driven with fail | two clock periods | two clock periods |
 | done | code valid, the logic's clock gated off | | |
 | tracking (track high) | every interval windows: one window on the code, a second on its neighbour when the count is off by more than the trigger | one or two windows every 62.5 ms at the minimum interval | |
@@ -191,8 +191,8 @@ and 40.91 MHz at fast (extracted, watchdog bench of the final CI run).
 
 | mode | analog | ct_cal | total |
 |---|---|---|---|
-| en low | 0.005 µW | 0.012 µW (leakage) | 0.017 µW |
-| search | 0.607 mW | 0.832 mW | 1.44 mW |
+| en low | 0.005 µW | 0.013 µW (leakage) | 0.018 µW |
+| search | 0.607 mW | 0.846 mW | 1.45 mW |
 | trimmed, idle | 0.607 mW | 0.080 mW | 0.687 mW |
 | tracking at the minimum interval | 0.607 mW | 0.092 to 0.104 mW | 0.70 to 0.71 mW |
 
@@ -240,7 +240,7 @@ passes DRC in KLayout and Magic and matches LVS in its own configuration of kind
 | ct_outbuf | 3.8 µm by 9.4 µm | 36 µm² | 6 fF | |
 
 ct_bankdrv (six kit buffers and a transmission gate a bit for each bank) stays a netlist until the macro is assembled. ct_cal places and routes alone
-in the stock OpenROAD flow, on a 219.2 µm square sky130hd floorplan with 48% of its core in cells.
+in the stock OpenROAD flow, on a 221.5 µm square sky130hd floorplan with 48% of its core in cells.
 
 ![drawn blocks](blocks.png)
 
@@ -254,7 +254,7 @@ is an estimate from `.noise` at the trip point, since ngspice has no periodic no
 
 ## Runs
 
-- Final CI run: `.ci/run` in a fresh clone of commit ecd97a7 with an empty HOME, 2026-12-24, 1744 s, 179.8
+- Final CI run: `.ci/run` in a fresh clone of commit 669c3f8 with an empty HOME, 2026-12-24, 2484 s, 236.6
   CPU-minutes, nproc 8. `signoff run signoff/cold_tick.toml` ended SIGNOFF OPEN (model_steps and hold_mismatch
   open), and the configurations of ct_core, ct_bias, ct_ota, ct_ref and ct_outbuf each ended SIGNOFF PASS.
   `make flow-power` ran afterwards on its routed result.
